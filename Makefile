@@ -1,0 +1,40 @@
+# ============================================================================
+# Makefile: Celer-Rail build, benches and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/celer_rail.toml
+BENCHES := regulation psrr stability load_step dropout startup quiescent ringing
+
+.PHONY: all gmid typical test pytest signoff pending clean
+
+all: test
+
+# gm/ID tables from ngspice sweeps of the kit
+gmid:
+	$(PYTHON) -m tools.gmid --out build/gmid
+
+# every bench once at the typical corner
+typical:
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# unit tests, then the whole sign-off; the open rows are printed either way
+test: pytest
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

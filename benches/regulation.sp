@@ -1,0 +1,37 @@
+* Celer-Rail regulation: output error over input and load
+.include circuits/celer_rail.spice
+
+* supply through 0.5 ohm, reference through 1 kohm
+vsup sup 0 {vdd}
+rsup sup vin 0.5
+vrs  refs 0 0.7
+rref refs vref 1k
+cref vref 0 2p
+
+x1 vin vout vref 0 celer_rail
+iload vout 0 0
+cload vout 0 100p
+
+.control
+set num_threads=1
+op
+let worst = 0
+let worst_1m = 0
+
+* sweep the supply past both ends so that the pin covers 1.65 to 1.95 V
+foreach current 0 1m 5m
+  alter iload dc = $current
+  dc vsup 1.64 1.96 0.005
+  let inside = (v(vin) ge 1.65) and (v(vin) le 1.95)
+  let error = abs(v(vout) - 1.4) / 1.4 * 100 * inside
+  let worst = max(worst, vecmax(error))
+  if $current eq 1m
+    let worst_1m = vecmax(error)
+  end
+  destroy
+end
+
+echo "vout_error_pct = $&worst"
+echo "vout_1ma_error_pct = $&worst_1m"
+.endc
+.end

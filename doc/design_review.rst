@@ -1,0 +1,142 @@
+.. ===========================================================================
+.. design_review.rst: review findings against the Celer-Rail plan
+.. ===========================================================================
+
+=======================================
+Celer-Rail design review findings
+=======================================
+
+1. Findings against the plan
+============================
+
+The plan was reviewed before design work, by reviewers who saw only the
+specification and the plan. A second review of the same documents followed.
+Each finding below names the case that fails, its severity, the fix or the
+reason for none, and the test or run that now covers it. Runs named here are
+``signoff run signoff/celer_rail.toml`` rows unless a test file is named.
+
+The table below lists the findings of the first review (DR) and the second (R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Cc loop (vout, Cc, nodea, mirror, EA output, M13, gate, MP) unstable
+       at 5 mA with 0 pF and at 100 pF, ff_hot worst.
+     - serious
+     - C1 set by M13's gate area, folded branches of several uA, Cc loop
+       budgets in the plan.
+     - ``phase_margin`` at eight points and three corners, measured in the
+       gate wire; ``ringing_0pf`` (20 uA step at 0 pF, no load and 5 mA, tt),
+       which fails on sustained ringing.
+   * - DR-2
+     - Double injection at fb sees the Cc loop closed inside it and misses
+       a second unity crossing.
+     - serious
+     - Injection in the gate wire between celer_core and celer_pass, which
+       both loops cross; smallest margin over every unity crossing.
+     - ``tests/test_measure_loop.py``: a known two-pole loop through the
+       bench's probe and measures, within 2 degrees of the hand value;
+       pickers fed unequal crossings in both orders. The planted fault with
+       Cc on the feedback side is not built yet (listed in pending).
+   * - DR-3
+     - nodea rides on vin if pc follows vin, and rejection falls to the
+       loop alone.
+     - serious
+     - pc generated against vss in celer_bias.
+     - ``psrr`` rows; the psrr bench prints ``nodea_100k_db``, the ripple
+       at nodea relative to vin.
+   * - DR-4
+     - With a current-sink load the open-loop path is close to 0 dB, so
+       rejection is about the loop gain.
+     - serious
+     - Loop gain at 100 kHz is the design target at 100 uA.
+     - ``psrr_100k`` at three corners; the stability bench prints
+       ``unity_mhz`` and ``loop_100k_db`` at every point.
+   * - DR-5
+     - MP in triode at 5 mA with 250 mV across it ruins DC rejection.
+     - serious
+     - MP at L 0.18 um sized for gm/gds of at least 10 at ss, -40 and 85 C.
+     - ``psrr_dc_100u``, ``psrr_dc_5m``, ``psrr_dc_spread`` at three corners.
+   * - DR-6
+     - Dropout binds hot at ss, where the pfet threshold rises at short L.
+     - serious
+     - MP, Ma and M13 sized at ss for both temperatures.
+     - ``dropout`` at ss_cold, -40 and 85 C.
+   * - DR-7
+     - Ideal 5 mA sinks in start-up and dropout pull vout to unphysical
+       voltages.
+     - serious
+     - Resistive loads (1.4 V / iload) in start-up; a sink that fades out
+       below about 0.3 V in dropout.
+     - ``startup_*`` and ``dropout`` rows; every bench post-processor fails
+       on a transient operating point in its log.
+   * - DR-8
+     - No-load gate-node and output-stage poles fall outside the plan's
+       ranges.
+     - serious
+     - I_div/N of at least 1 uA, N at most 10, divider 10 to 20 uA.
+     - ``phase_margin`` at iload 0, every corner.
+   * - DR-9
+     - The quiescent split does not survive the loop fixes.
+     - moderate
+     - Budget of 35 uA against the 40 uA row; the 25 uA stretch row is
+       printed only.
+     - ``iq`` and ``iq_stretch``.
+   * - DR-10
+     - Source resistance distorts the DC benches.
+     - minor
+     - 0.5 ohm supply resistance, supply read at the vin pin, one source a
+       regulator in the psrr bench.
+     - The benches as written.
+   * - DR-11
+     - Power-down leaves M13's gate floating.
+     - serious
+     - Clamp the EA output to vss in power-down.
+     - Power-down stage, not built yet (pending ``power_down``).
+   * - DR-12
+     - Wake-up not defined against a supply or a clock.
+     - moderate
+     - Controller, clock input and drivers on vin.
+     - Power-down stage, not built yet (pending ``logic``).
+   * - DR-13
+     - Three trim bits have no middle code.
+     - moderate
+     - Eight segments, code 100 at the midpoint.
+     - Trim stage, not built yet (pending ``trim``).
+   * - DR-14
+     - A late reference leaves the output undefined.
+     - minor
+     - Hold the regulator in power-down until vref is valid.
+     - Power-down stage, not built yet (pending ``power_down``).
+   * - R2-1
+     - The no-load budgets cannot give 50 degrees at both 0 and 100 pF at
+       the plan's loop bandwidth.
+     - serious
+     - See Section 2.
+     - ``phase_margin`` at iload 0; ``psrr_100k``.
+   * - R2-2
+     - Phase margin can collapse at load capacitors between 0 and 100 pF.
+     - serious
+     - Project row ``phase_margin_mid_cload`` at 3, 10 and 30 pF for every
+       load current, held to 50 degrees.
+     - ``phase_margin_mid_cload``.
+   * - R2-3
+     - A short enable pulse drops the output while ready stays high.
+     - serious
+     - The controller must clear its wake-up counter and ready
+       asynchronously on enable low and synchronise only their release;
+       its bench must add a pulse shorter than a clock period and a
+       stopped clock.
+     - Power-down stage, not built yet (pending ``logic``).
+
+2. Loop bandwidth at no load
+============================
+
+RESULTS_PLACEHOLDER

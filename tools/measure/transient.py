@@ -1,0 +1,146 @@
+# ============================================================================
+# transient.py: figures of the transient benches
+# ============================================================================
+"""Settling, undershoot, start-up, ringing and average current from transient tables."""
+
+import os
+import sys
+from pathlib import Path
+
+from tools.measure.wrdata import MeasureError, check_log, read_table
+
+# load step bench timing (seconds), shared with benches/load_step.sp
+STEP_UP = 2e-6
+STEP_DOWN = 9e-6
+STEP_END = 16e-6
+EDGE = 1e-6
+
+# small-step bench timing, shared with benches/ringing.sp
+RING_STEP = 1e-6
+RING_END = 4e-6
+
+
+def _window(time, values, start, stop):
+    picked = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(picked) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} s and {stop:g} s")
+    return picked
+
+
+def mean(time, values, start, stop):
+    """Time average by the trapezoid rule over [start, stop]."""
+    picked = _window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(picked, picked[1:]))
+    span = picked[-1][0] - picked[0][0]
+    return area / span
+
+
+def first_crossing(time, values, level, start=0.0):
+    """First time after start at which values rise through level."""
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if t1 < start:
+            continue
+        if v0 < level <= v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise MeasureError(f"never rises through {level:g}")
+
+
+def settle_time(time, values, start, stop, band, final_span):
+    """Time from start until values stay within band (relative) of their final value.
+
+    The final value is the mean over the last final_span seconds before stop.
+    """
+    final = mean(time, values, stop - final_span, stop)
+    picked = _window(time, values, start, stop)
+    if abs(picked[-1][1] - final) > band * abs(final):
+        raise MeasureError(f"not settled by {stop:g} s")
+    last_outside = start
+    for t, v in picked:
+        if abs(v - final) > band * abs(final):
+            last_outside = t
+    return last_outside - start
+
+
+def undershoot(time, values, before, start, stop):
+    """Drop below the value held at time before, over [start, stop]."""
+    level = mean(time, values, before - 0.2e-6, before)
+    return level - min(v for _, v in _window(time, values, start, stop))
+
+
+def ringing_ratio(time, values, step, stop):
+    """Peak-to-peak in the last quarter of the window over the peak excursion after the step.
+
+    A damped loop settles to near zero; a loop that rings on gives a ratio near one.
+    """
+    before = mean(time, values, step - 0.2e-6, step)
+    early = _window(time, values, step, stop)
+    excursion = max(abs(v - before) for _, v in early)
+    if excursion == 0:
+        raise MeasureError("the step moved nothing")
+    late = [v for _, v in _window(time, values, stop - (stop - step) / 4, stop)]
+    return (max(late) - min(late)) / excursion
+
+
+# bench entry points
+
+def load_step(folder):
+    table = read_table(folder / "tran.dat")
+    time, vout = table["time"], table["v(vout)"]
+    drop = undershoot(time, vout, STEP_UP, STEP_UP, STEP_DOWN)
+    settle_up = settle_time(time, vout, STEP_UP, STEP_DOWN, 0.01, 1e-6)
+    settle_down = settle_time(time, vout, STEP_DOWN, STEP_END, 0.01, 1e-6)
+    return {
+        "undershoot_mv": drop * 1e3,
+        "overshoot_mv": (max(v for _, v in _window(time, vout, STEP_DOWN, STEP_END))
+                         - mean(time, vout, STEP_END - 1e-6, STEP_END)) * 1e3,
+        "settle_us": max(settle_up, settle_down) * 1e6,
+    }
+
+
+def startup(folder):
+    table = read_table(folder / "tran.dat")
+    time, vout, bias = table["time"], table["v(vout)"], table["bias"]
+    stop = time[-1]
+    final = mean(time, vout, stop - 5e-6, stop)
+    bias_final = mean(time, bias, stop - 5e-6, stop)
+    if final < 1.0:
+        raise MeasureError(f"the output ends at {final:.3f} V: it never started")
+    return {
+        "startup_us": first_crossing(time, vout, 0.9 * final) * 1e6,
+        "overshoot_pct": max(0.0, (max(vout) - final) / final * 100),
+        "bias_start_us": first_crossing(time, bias, 0.9 * bias_final) * 1e6,
+    }
+
+
+def ringing(folder):
+    table = read_table(folder / "tran.dat")
+    return {"ringing_ratio": ringing_ratio(table["time"], table["v(vout)"], RING_STEP, RING_END)}
+
+
+def quiescent(folder):
+    table = read_table(folder / "tran.dat")
+    time = table["time"]
+    return {"iq_ua": mean(time, table["isup"], time[-1] - 10e-6, time[-1]) * 1e6}
+
+
+BENCHES = {"load_step": load_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tools.measure.transient {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        check_log(folder / "run.log")
+        result = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
