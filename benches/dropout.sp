@@ -14,14 +14,18 @@ cload vout 0 100p
 
 .control
 set num_threads=1
-alter vsup dc = 1.8025
 op
-let reference = v(vout)
-let threshold = 0.99 * reference
-dc vsup 1.8025 1.5 -0.0025
-meas dc vin_drop find v(vin) when v(vout) = threshold fall = 1
-let dropout = (vin_drop - threshold) * 1000
-echo "vout_18_v = $&reference"
+
+* The sink fades out below about 0.3 V, so the sweep may run past 1.5 V
+* to reach the 1 % point wherever it lies.
+dc vsup 1.81 1.4 -0.0025
+meas dc vout_18 find v(vout) when v(vin) = 1.8
+let threshold = 0.99 * vout_18
+set vth = "$&threshold"
+
+* dropout is vin - vout where vout has fallen 1 % below its value at 1.8 V
+meas dc vin_drop find v(vin) when v(vout) = $vth fall = 1
+let dropout = (vin_drop - $vth) * 1000
 echo "dropout_mv = $&dropout"
 .endc
 .end

@@ -15,8 +15,8 @@ cload vout 0 100p
 .control
 set num_threads=1
 op
-let worst = 0
-let worst_1m = 0
+set worst = 0
+set worst_1m = 0
 
 * sweep the supply past both ends so that the pin covers 1.65 to 1.95 V
 foreach current 0 1m 5m
@@ -24,14 +24,16 @@ foreach current 0 1m 5m
   dc vsup 1.64 1.96 0.005
   let inside = (v(vin) ge 1.65) and (v(vin) le 1.95)
   let error = abs(v(vout) - 1.4) / 1.4 * 100 * inside
-  let worst = max(worst, vecmax(error))
-  if $current eq 1m
-    let worst_1m = vecmax(error)
+  let top = vecmax(error)
+  if top > $worst
+    set worst = "$&top"
   end
-  destroy
+  if $current eq 1m
+    set worst_1m = "$&top"
+  end
 end
 
-echo "vout_error_pct = $&worst"
-echo "vout_1ma_error_pct = $&worst_1m"
+echo "vout_error_pct = $worst"
+echo "vout_1ma_error_pct = $worst_1m"
 .endc
 .end

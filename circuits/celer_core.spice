@@ -13,13 +13,14 @@ xea vin vss vref fb ea nodea nb pb pc nc celer_ea
 * gain stage
 xgain vin vss ea gate celer_gain
 
-* Cc on the folded node of the reference side; top plate on nodea keeps the
-* bottom-plate parasitic on the low-impedance output
-xcc nodea vout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Cc, 4 pF on the folded node of the reference side
+* The top plate is on nodea, so the bottom-plate parasitic loads the
+* low-impedance output instead.
+xcc nodea vout sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * wire loads
 cw_ea    ea    vss 3f
 cw_nodea nodea vss 2f
-cw_plate vout  vss 25f
+cw_plate vout  vss 80f
 
 .ends celer_core

@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
-* celer_pass.spice : pass device MP, ten units of Ma
+* celer_pass.spice : pass device MP, ten units of Ma's finger group
 * ------------------------------------------------------------------------------
 
 .subckt celer_pass vin gate vout
 
 * Pass device
-* Each unit repeats Ma exactly, so MP carries ten times the diode current.
+* Each unit repeats one of Ma's five units exactly, so MP carries twice the
+* diode current (N = 2).
 * L 0.18 keeps gm/gds above 10 at 5 mA with 250 mV across MP, where L 0.15
 * gives 7.8. The width is set by that figure at ss and 85 C, not by dropout.
 * gm/gds 11.2 at gm/ID 9.0, 4.2 uA/um, VDS 0.25, L 0.18, table ss_hot (5 mA)
