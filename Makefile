@@ -6,12 +6,16 @@ PYTHON  ?= python3
 CONFIG  := signoff/celer_rail.toml
 BENCHES := regulation psrr stability load_step dropout startup quiescent ringing
 
-.PHONY: all gmid typical test pytest signoff pending clean
+.PHONY: all deps gmid typical test pytest signoff pending clean
 
 all: test
 
+# Python packages the scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # gm/ID tables from ngspice sweeps of the kit
-gmid:
+gmid: deps
 	$(PYTHON) -m tools.gmid --out build/gmid
 
 # every bench once at the typical corner
@@ -20,13 +24,12 @@ typical:
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# unit tests, then the whole sign-off; the open rows are printed either way
-test: pytest
+# unit tests and tables, then the whole sign-off; the open rows are printed either way
+test: pytest gmid
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-pytest:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

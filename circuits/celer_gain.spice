@@ -13,7 +13,8 @@
 XM13  gate  in    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=330  nf=66  ad=48.3  as=49.8  pd=364.9  ps=376.0
 
 * Diode, five units of the pass device's finger group
-* N = 2 sets the no-load gate pole: with MP at 15 uA, Ma carries 7.5 uA.
+* N = 2 sets the no-load gate pole: I_div/N is 6.8 uA at ff_hot (8.7 uA at
+* tt), for a gate pole of 13.5 MHz at ff_hot with 1.1 pF on the gate.
 * gm/ID 15.2 at 0.0125 uA/um, L 0.18, table tt (no load)
 XMA1  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
 XMA2  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54

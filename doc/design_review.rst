@@ -139,4 +139,32 @@ The table below lists the findings of the first review (DR) and the second (R2).
 2. Loop bandwidth at no load
 ============================
 
-RESULTS_PLACEHOLDER
+The second review found that the plan's 3.5 MHz floor on the main loop's
+unity-gain frequency cannot coexist with 50 degrees of margin at no load, at
+both 0 and 100 pF, within the 40 uA quiescent limit. The first transistor
+circuit confirms the case. With the plan's sizes the eight locked points had
+margins between -118 and -30 degrees at tt.
+
+The floor has been dropped. The present circuit runs 0.5*gm1/Cc at 0.35 MHz at
+tt and raises C1 to 6 to 8 pF with M13's gate area, with N = 2 for a no-load
+gate pole of 13.5 MHz at ff_hot. Every point is stable, but the worst margin is
+24.9 degrees (ff_hot, no load, 0 pF), and the rejection at 100 kHz and 100 uA is
+24.3 to 29.2 dB over the corners. The case therefore stays open, and both rows
+stand in the pending list. The trade-off and the recorded attempts are in the
+design notes, Section 2.
+
+The rows below record the status of each second-review case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Status
+   * - R2-1
+     - Still open: the floor is dropped, both rows listed as pending.
+   * - R2-2
+     - Covered by the project row ``phase_margin_mid_cload``, which is run at
+       every corner and is listed as pending (21.5 degrees at worst).
+   * - R2-3
+     - Not built yet: the rule is in the pending entry ``logic``.
+

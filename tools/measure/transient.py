@@ -21,7 +21,9 @@ RING_END = 4e-6
 
 
 def _window(time, values, start, stop):
-    picked = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    # a small tolerance keeps sample points that sit on the window edges
+    edge = 1e-6 * (stop - start)
+    picked = [(t, v) for t, v in zip(time, values) if start - edge <= t <= stop + edge]
     if len(picked) < 2:
         raise MeasureError(f"fewer than two samples between {start:g} s and {stop:g} s")
     return picked
@@ -48,12 +50,14 @@ def first_crossing(time, values, level, start=0.0):
 def settle_time(time, values, start, stop, band, final_span):
     """Time from start until values stay within band (relative) of their final value.
 
-    The final value is the mean over the last final_span seconds before stop.
+    The final value is the mean over the last final_span seconds before stop, and
+    that whole span must lie inside the band, or the signal has not settled.
     """
     final = mean(time, values, stop - final_span, stop)
-    picked = _window(time, values, start, stop)
-    if abs(picked[-1][1] - final) > band * abs(final):
+    tail = _window(time, values, stop - final_span, stop)
+    if any(abs(v - final) > band * abs(final) for _, v in tail):
         raise MeasureError(f"not settled by {stop:g} s")
+    picked = _window(time, values, start, stop)
     last_outside = start
     for t, v in picked:
         if abs(v - final) > band * abs(final):
@@ -84,17 +88,22 @@ def ringing_ratio(time, values, step, stop):
 # bench entry points
 
 def load_step(folder):
+    """Undershoot, overshoot and settling; settling is left out, with its reason, if either edge never settles."""
     table = read_table(folder / "tran.dat")
     time, vout = table["time"], table["v(vout)"]
-    drop = undershoot(time, vout, STEP_UP, STEP_UP, STEP_DOWN)
-    settle_up = settle_time(time, vout, STEP_UP, STEP_DOWN, 0.01, 1e-6)
-    settle_down = settle_time(time, vout, STEP_DOWN, STEP_END, 0.01, 1e-6)
-    return {
-        "undershoot_mv": drop * 1e3,
+    figures = {
+        "undershoot_mv": undershoot(time, vout, STEP_UP, STEP_UP, STEP_DOWN) * 1e3,
         "overshoot_mv": (max(v for _, v in _window(time, vout, STEP_DOWN, STEP_END))
                          - mean(time, vout, STEP_END - 1e-6, STEP_END)) * 1e3,
-        "settle_us": max(settle_up, settle_down) * 1e6,
     }
+    try:
+        settle_up = settle_time(time, vout, STEP_UP, STEP_DOWN, 0.01, 1e-6)
+        settle_down = settle_time(time, vout, STEP_DOWN, STEP_END, 0.01, 1e-6)
+    except MeasureError as error:
+        figures["missing"] = f"settle_us: {error}"
+    else:
+        figures["settle_us"] = max(settle_up, settle_down) * 1e6
+    return figures
 
 
 def startup(folder):
@@ -137,6 +146,10 @@ def main(argv):
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
+    # a figure that could not be measured is named on stderr and left out, so its row reads as not measured
+    missing = result.pop("missing", None)
+    if missing:
+        print(f"{argv[1]}: not measured: {missing}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

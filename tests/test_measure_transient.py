@@ -1,0 +1,138 @@
+# ============================================================================
+# test_measure_transient.py: settling, undershoot, start-up, ringing
+# ============================================================================
+
+import math
+
+import pytest
+
+from tools.measure import transient
+from tools.measure.wrdata import MeasureError
+
+
+def grid(stop, step=1e-9):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+def write(path, names, columns):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# single measures on signals with a known answer
+
+def test_mean_of_a_ramp():
+    time = grid(1e-6)
+    assert transient.mean(time, [t * 1e6 for t in time], 0.0, 1e-6) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_first_crossing_of_a_ramp():
+    time = grid(2e-6)
+    assert transient.first_crossing(time, [t / 2e-6 for t in time], 0.9) == pytest.approx(1.8e-6, rel=1e-4)
+
+
+def test_settle_time_of_an_exponential():
+    # 1.4 V final, 100 mV step decaying with tau 200 ns: inside 1 % (14 mV) after tau*ln(100/14)
+    tau, start = 200e-9, 1e-6
+    time = grid(8e-6)
+    values = [1.4 if t < start else 1.4 - 0.1 * math.exp(-(t - start) / tau) for t in time]
+    expected = tau * math.log(0.1 / 0.014)
+    measured = transient.settle_time(time, values, start, 8e-6, 0.01, 1e-6)
+    assert measured == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_time_not_settled_fails():
+    time = grid(4e-6)
+    values = [1.4 + 0.1 * math.sin(2 * math.pi * 1.3e6 * t) for t in time]
+    with pytest.raises(MeasureError, match="not settled"):
+        transient.settle_time(time, values, 0.0, 4e-6, 0.01, 1e-6)
+
+
+def test_undershoot_sign_and_size():
+    time = grid(4e-6)
+    values = [1.4 - (0.25 if 2e-6 <= t <= 2.5e-6 else 0.0) for t in time]
+    assert transient.undershoot(time, values, 2e-6 - 1e-9, 2e-6, 4e-6) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_ringing_ratio_damped_and_sustained():
+    step, stop = transient.RING_STEP, transient.RING_END
+    time = grid(stop, 0.5e-9)
+
+    def response(decay):
+        return [1.4 if t < step else 1.4 - 0.01 * math.exp(-(t - step) / decay) * math.cos(2 * math.pi * 20e6 * (t - step))
+                for t in time]
+
+    damped = transient.ringing_ratio(time, response(100e-9), step, stop)
+    sustained = transient.ringing_ratio(time, response(1.0), step, stop)
+    assert damped < 0.01
+    assert sustained > 1.5
+
+
+# bench entry points on written tables
+
+def load_step_table(path, settle_up, settle_down):
+    time = grid(transient.STEP_END, 2e-9)
+
+    def value(t):
+        if t < transient.STEP_UP:
+            return 1.4
+        if t <= transient.STEP_DOWN:
+            return 1.4 - 0.2 * math.exp(-(t - transient.STEP_UP) / settle_up)
+        return 1.4 + 0.1 * math.exp(-(t - transient.STEP_DOWN) / settle_down)
+
+    write(path / "tran.dat", ["time", "v(vout)"], [time, [value(t) for t in time]])
+
+
+@pytest.mark.parametrize("up, down", [(100e-9, 400e-9), (400e-9, 100e-9)])
+def test_load_step_takes_the_slower_edge_in_both_orders(tmp_path, up, down):
+    load_step_table(tmp_path, up, down)
+    figures = transient.load_step(tmp_path)
+    slower = max(up * math.log(0.2 / 0.014), down * math.log(0.1 / 0.014))
+    assert figures["settle_us"] == pytest.approx(slower * 1e6, rel=0.02)
+    assert figures["undershoot_mv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_startup_figures(tmp_path):
+    time = grid(60e-6, 10e-9)
+    vout = [min(1.4, 1.4 * t / 20e-6) for t in time]
+    bias = [min(0.05, 0.05 * t / 5e-6) for t in time]
+    write(tmp_path / "tran.dat", ["time", "v(vout)", "bias"], [time, vout, bias])
+    figures = transient.startup(tmp_path)
+    assert figures["startup_us"] == pytest.approx(18.0, rel=0.01)
+    assert figures["bias_start_us"] == pytest.approx(4.5, rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_startup_that_never_starts_fails(tmp_path):
+    time = grid(60e-6, 10e-9)
+    write(tmp_path / "tran.dat", ["time", "v(vout)", "bias"], [time, [0.3] * len(time), [0.05] * len(time)])
+    with pytest.raises(MeasureError, match="never started"):
+        transient.startup(tmp_path)
+
+
+def test_quiescent_average(tmp_path):
+    time = grid(50e-6, 10e-9)
+    write(tmp_path / "tran.dat", ["time", "isup"], [time, [30e-6] * len(time)])
+    assert transient.quiescent(tmp_path)["iq_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such result file"):
+        transient.quiescent(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "tran.dat").write_text("time isup\n0.0 1e-6\n1e-6 abc\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        transient.quiescent(tmp_path)
+
+
+def test_load_step_that_never_settles_keeps_undershoot(tmp_path):
+    time = grid(transient.STEP_END, 2e-9)
+    values = [1.4 if t < transient.STEP_UP else 1.4 - 0.2 + 0.05 * math.sin(2 * math.pi * 1.3e6 * t) for t in time]
+    write(tmp_path / "tran.dat", ["time", "v(vout)"], [time, values])
+    figures = transient.load_step(tmp_path)
+    assert "settle_us" not in figures
+    assert "not settled" in figures["missing"]
+    assert figures["undershoot_mv"] == pytest.approx(250.0, rel=0.01)
