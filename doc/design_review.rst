@@ -145,12 +145,12 @@ both 0 and 100 pF, within the 40 uA quiescent limit. The first transistor
 circuit confirms the case. With the plan's sizes the eight locked points had
 margins between -118 and -30 degrees at tt.
 
-The floor has been dropped. The present circuit runs 0.5*gm1/Cc at 0.35 MHz at
+The floor has been dropped. The present circuit runs 0.5*gm1/Cc at 0.65 MHz at
 tt and raises C1 to 6 to 8 pF with M13's gate area, with N = 2 for a no-load
 gate pole of 13.5 MHz at ff_hot. Every point is stable, but the worst margin is
-24.9 degrees (ff_hot, no load, 0 pF), and the rejection at 100 kHz and 100 uA is
-24.3 to 29.2 dB over the corners. The case therefore stays open, and both rows
-stand in the pending list. The trade-off and the recorded attempts are in the
+21.1 degrees (ff_hot, no load, 0 pF), and the rejection at 100 kHz and 100 uA is
+29.2 to 34.5 dB over the corners (met at tt and ff_hot). The case therefore
+stays open, and both rows stand in the pending list. The trade-off and the recorded attempts are in the
 design notes, Section 2.
 
 The rows below record the status of each second-review case.
@@ -164,7 +164,7 @@ The rows below record the status of each second-review case.
      - Still open: the floor is dropped, both rows listed as pending.
    * - R2-2
      - Covered by the project row ``phase_margin_mid_cload``, which is run at
-       every corner and is listed as pending (21.5 degrees at worst).
+       every corner and is listed as pending (25.4 degrees at worst).
    * - R2-3
      - Not built yet: the rule is in the pending entry ``logic``.
 

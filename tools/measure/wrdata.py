@@ -66,3 +66,21 @@ def check_log(path):
         if marker in text:
             raise MeasureError(f"{path}: the log holds '{marker}'")
     return text
+
+
+def main():
+    """Post-step for decks that print their own figures: fail on a bad log."""
+    import os
+    import sys
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        check_log(folder / "run.log")
+    except MeasureError as error:
+        print(f"log check: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -49,27 +49,27 @@ as the worst over the corners named. Rows marked open stand in
 
 | Row | Limit | Figure | Corner | Level | Status |
 |---|---|---|---|---|---|
-| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.05 % | tt | schematic | met |
-| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.12 % | ff_hot | schematic | met |
-| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 1.99 % | ff_hot | schematic | met |
-| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 24.3 dB | ss_cold | schematic | open |
-| DC rejection at 100 uA | at least 50 dB | 86.4 dB | ff_hot | schematic | met |
-| DC rejection at 5 mA | at least 50 dB | 55.9 dB | ff_hot | schematic | met |
-| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 30.5 dB | ff_hot | schematic | open |
-| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 9.4 dB | ss_cold | schematic | missed |
-| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 24.9 deg | ff_hot | schematic | open |
-| Load-step undershoot, 100 pF | at most 300 mV | 2.42 V | ss_cold | schematic | open |
-| Load-step settling to 1 % | at most 5 us | not settled in 7 us | ss_cold | schematic | open |
-| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 139 mV | ss_cold, 85 C | schematic | met |
-| Start-up to 90 %, 10 us ramp | at most 30 us | 14.3 us | ss_cold | schematic | met |
-| Start-up overshoot | at most 5 % | 2.1 % | ff_hot | schematic | met |
-| Bias start-up to 90 % | at most 30 us | 7.9 us | ss_cold | schematic | met |
-| Quiescent current, no load | at most 40 uA | 30.1 uA | tt | schematic | met |
-| Quiescent current, no load (stretch) | at most 25 uA | 30.1 uA | tt | schematic | missed |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.08 % | tt | schematic | met |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.17 % | ff_hot | schematic | met |
+| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 2.07 % | ss_cold | schematic | met |
+| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 29.2 dB | ss_cold | schematic | open |
+| DC rejection at 100 uA | at least 50 dB | 79.9 dB | ff_hot | schematic | met |
+| DC rejection at 5 mA | at least 50 dB | 53.9 dB | ff_hot | schematic | met |
+| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 26.2 dB | tt | schematic | open |
+| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 14.2 dB | ss_cold | schematic | missed |
+| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 21.1 deg | ff_hot | schematic | open |
+| Load-step undershoot, 100 pF | at most 300 mV | 982 mV | ss_cold | schematic | open |
+| Load-step settling to 1 % | at most 5 us | 2.75 us | ss_cold | schematic | met |
+| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 145 mV | ss_cold, 85 C | schematic | met |
+| Start-up to 90 %, 10 us ramp | at most 30 us | 11.8 us | ss_cold | schematic | met |
+| Start-up overshoot | at most 5 % | 7.1 % | ff_hot | schematic | open |
+| Bias start-up to 90 % | at most 30 us | 7.8 us | ss_cold | schematic | met |
+| Quiescent current, no load | at most 40 uA | 37.5 uA | tt | schematic | met |
+| Quiescent current, no load (stretch) | at most 25 uA | 37.5 uA | tt | schematic | missed |
 
 Two rows are the project's own. `phase_margin_mid_cload` holds the phase
-margin to 50 degrees at 3, 10 and 30 pF (21.5 degrees at worst, open), and
-`ringing_0pf` checks that a 20 uA step at 0 pF dies out at tt (0.006 of its
+margin to 50 degrees at 3, 10 and 30 pF (25.4 degrees at worst, open), and
+`ringing_0pf` checks that a 20 uA step at 0 pF dies out at tt (0.0004 of its
 first excursion, met). The Celer-Rail design notes give the causes of the open
 rows and the attempts made on them, and the Celer-Rail design review findings
 list each fault found in the plan with the test or run that covers it.
