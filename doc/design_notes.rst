@@ -45,7 +45,8 @@ at tt in a scratch run.
 input through I/gm1, which grows as gm1 falls while the folded currents stay.
 
 *Fix.* The top sources use units with twice the bias unit's W and L (four
-times its area), and the tail carries 3 uA against 10 uA in each top source.
+times its area), and the tail carries 2.8 uA against 6.1 uA in each top
+source (tt).
 The ``accuracy`` row (30 mismatch samples at each corner) reads 2.07 % at
 worst against 3 %.
 
@@ -60,7 +61,7 @@ ss_cold.
 3.4 mA, and that node now holds 6 to 8 pF. The class-A folded branch drives it
 with its own current only, so it slewed near 0.5 V/us.
 
-*Fix, in part.* The top sources carry 10 uA a side (folded branches 8.5 uA)
+*Fix, in part.* The top sources carry 6.1 uA a side (folded branches 4.7 uA)
 and the cascodes are shortened to L 0.35 um to keep nodea fast. The step now
 settles within 2.8 us at every corner, but the undershoot is still 436 mV at
 ff_hot to 982 mV at ss_cold, and the quiescent current rose to 37.5 uA at tt.
@@ -160,12 +161,14 @@ circuits/.
      - 17.9
      - 4235
    * - 3
-     - C1 6 to 8 pF (M13 W 330, L 4), N 2, Cc 4 pF, gm1 18 uS, top sources 4 uA
+     - C1 6 to 8 pF (M13 W 330, L 4), N 2, Cc 4 pF, gm1 18 uS, eight top
+       source units a side
      - 32.8
      - 27.3
      - 1868
    * - 4
-     - As 3, gm1 33 uS, top sources 10 uA, cascodes L 0.35
+     - As 3, gm1 33 uS, twenty top source units a side (6.1 uA),
+       cascodes L 0.35
      - 29.4
      - 32.3
      - 631

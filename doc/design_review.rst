@@ -168,3 +168,75 @@ The rows below record the status of each second-review case.
    * - R2-3
      - Not built yet: the rule is in the pending entry ``logic``.
 
+
+3. Review of the amended budgets
+================================
+
+The budget changes of Section 2 (no floor on the loop bandwidth, Cc of 4 pF,
+C1 of 6 to 8 pF from M13's gate, N = 2, the amplifier's new currents) were
+given to one fresh reviewer together with the specification and the plan. The
+reviewer worked by hand and saw no circuit or result. The summary handed to
+the reviewer gave the top sources' nominal unit currents (10 uA a side) where
+the circuit draws 6.1 uA at tt; finding A-3 follows from that slip.
+
+The table below lists each finding with the simulated figure that bears on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - A-1
+     - Rejection at 100 kHz, 100 uA computed as 18 to 23 dB from
+       T = 0.5*gm1/(Cc*w).
+     - serious
+     - Not confirmed: below the Cc zero the loop holds two integrators, and
+       the simulated rejection is 29.2 to 34.5 dB (open at ss_cold only).
+     - ``psrr_100k``
+   * - A-2
+     - Phase margin at no load with 100 pF near 38 degrees at ff_hot, since
+       the output-stage pole sits below 0.5*gm1/Cc.
+     - serious
+     - Confirmed in kind; the simulated worst is 21.1 degrees at no load,
+       0 pF. Open.
+     - ``phase_margin``, ``phase_margin_mid_cload``
+   * - A-3
+     - Quiescent split sums to 45 uA.
+     - serious
+     - Wrong: it sums the nominal 10 uA a side. The circuit draws 37.5 uA
+       at tt.
+     - ``iq``
+   * - A-4
+     - Start-up overshoot of 11 to 14 % while the amplifier output falls
+       from its top on 6 pF.
+     - serious
+     - Confirmed in kind: 7.1 % at ff_hot, no load. Open; a clamp on the
+       amplifier's upper swing or a smaller C1 are the candidates.
+     - ``startup_overshoot``
+   * - A-5
+     - Load-step undershoot beyond the budget, since C1 must be slewed by
+       the class-A amplifier.
+     - moderate
+     - Confirmed: 436 to 982 mV. Open.
+     - ``load_undershoot``
+   * - A-6
+     - M13 at L 4 um needs about 1.2 V of gate drive in dropout at ss,
+       85 C, leaving little for the top source and cascode at 1.58 V.
+     - moderate
+     - Dropout is met (145 mV at ss, 85 C), but the headroom at the dropout
+       point was not simulated. A shorter, wider M13 (W 660, L 2) keeps the
+       gate area; to be tried in the corner stage.
+     - ``dropout``
+   * - A-7
+     - DC rejection spread from gm13/gm_a falling with load.
+     - moderate
+     - Confirmed: 23.2 to 26.2 dB. Open.
+     - ``psrr_dc_spread``
+
+The reviewer found the gate pole at N = 2, the Cc loop at 100 pF and at 0 pF
+with 5 mA, the folded currents, the full-load gain-stage current and the core
+area sound.
