@@ -95,9 +95,11 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 
 ## 4. Run time
 
-On the 8-core machine that CI uses, the whole sign-off run took 2 min 32 s,
-and one bench run at one corner took under 3 s on one thread (start-up at
-ss_cold, both loads, 2.7 s). CI_TIME_PLACEHOLDER
+On the 8-core machine that CI uses, `.ci/run` on a fresh clone with an empty
+HOME took 3 min 7 s in all (22 min 51 s of processor time), most of it the
+whole sign-off run. One bench run at one corner took under 3 s on one thread
+(start-up at ss_cold, both loads, 2.7 s). Both are within the budget of 30
+minutes for CI and two minutes for a bench run.
 
 ## 5. Layout of the repository
 
