@@ -180,6 +180,8 @@ the reviewer gave the top sources' nominal unit currents (10 uA a side) where
 the circuit draws 6.1 uA at tt; finding A-3 follows from that slip.
 
 The table below lists each finding with the simulated figure that bears on it.
+Every such figure is schematic, from the whole sign-off run
+``signoff run signoff/celer_rail.toml``.
 
 .. list-table::
    :header-rows: 1
