@@ -143,15 +143,18 @@ The second review found that the plan's 3.5 MHz floor on the main loop's
 unity-gain frequency cannot coexist with 50 degrees of margin at no load, at
 both 0 and 100 pF, within the 40 uA quiescent limit. The first transistor
 circuit confirms the case. With the plan's sizes the eight locked points had
-margins between -118 and -30 degrees at tt.
+margins between -118 and -30 degrees at tt (schematic, single run of the
+stability bench at tt).
 
 The floor has been dropped. The present circuit runs 0.5*gm1/Cc at 0.65 MHz at
 tt and raises C1 to 6 to 8 pF with M13's gate area, with N = 2 for a no-load
-gate pole of 13.5 MHz at ff_hot. Every point is stable, but the worst margin is
-21.1 degrees (ff_hot, no load, 0 pF), and the rejection at 100 kHz and 100 uA is
+gate pole of 13.5 MHz at ff_hot; these three figures come from schematic
+operating points of the whole regulator at tt and ff_hot. In the whole
+sign-off run (schematic) every point is stable, but the worst margin is 21.1
+degrees (ff_hot, no load, 0 pF), and the rejection at 100 kHz and 100 uA is
 29.2 to 34.5 dB over the corners (met at tt and ff_hot). The case therefore
-stays open, and both rows stand in the pending list. The trade-off and the recorded attempts are in the
-design notes, Section 2.
+stays open, and both rows stand in the pending list. The trade-off and the
+recorded attempts are in the design notes, Section 2.
 
 The rows below record the status of each second-review case.
 

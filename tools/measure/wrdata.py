@@ -4,6 +4,8 @@
 """Reads a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -70,9 +72,6 @@ def check_log(path):
 
 def main():
     """Post-step for decks that print their own figures: fail on a bad log."""
-    import os
-    import sys
-
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         check_log(folder / "run.log")
