@@ -4,9 +4,10 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/celer_rail.toml
-BENCHES := regulation psrr stability load_step dropout startup quiescent ringing
+CORE_CONFIG := signoff/celer_core.toml
+BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check
 
-.PHONY: all deps gmid typical test pytest signoff pending clean
+.PHONY: all deps gmid typical test pytest signoff pending currents clean
 
 all: test
 
@@ -19,21 +20,27 @@ gmid: deps
 	$(PYTHON) -m tools.gmid --out build/gmid
 
 # every bench once at the typical corner
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # unit tests and tables, then the whole sign-off; the open rows are printed either way
-test: pytest gmid
+test: pytest gmid layout
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run $(CORE_CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
+
+# amplifier and tracking currents against load, schematic only
+currents:
+	signoff sim $(CONFIG) currents --schematic --corner tt,ss_cold,ff_hot
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -41,3 +48,6 @@ pending:
 
 clean:
 	rm -rf build
+
+include layout/layout.mk
+include crossings.mk

@@ -9,7 +9,11 @@ rref refs vref 1k
 cref vref 0 2p
 
 x1 vin vout vref 0 celer_rail
-iload vout 0 0
+* a sink that needs headroom: each DC sweep point restarts from gmin
+* stepping, and an ideal sink lets it settle where vout sits far below vss
+* with MP's drain junction in breakdown
+vset iset 0 0
+bload vout 0 i = v(iset) * tanh(v(vout) / 0.1)
 cload vout 0 100p
 
 .control
@@ -20,7 +24,7 @@ set worst_1m = 0
 
 * sweep the supply past both ends so that the pin covers 1.65 to 1.95 V
 foreach current 0 1m 5m
-  alter iload dc = $current
+  alter vset dc = $current
   dc vsup 1.64 1.96 0.005
   let inside = (v(vin) ge 1.65) and (v(vin) le 1.95)
   let error = abs(v(vout) - 1.4) / 1.4 * 100 * inside

@@ -47,15 +47,31 @@ XR29 r2_9  vss  vss sky130_fd_pr__res_high_po w=0.35 l=52
 * Start-up
 * ----------------------------------------------------------------------------
 
-* The input ramp couples start high through C1, so MS1 pulls pb low until nb
-* comes up and MS2 discharges start. Once biased, start sits at vss and the
-* branch draws only leakage.
-XC1 vin start sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                               $ 0.2 pF, 36 nA on a 10 us ramp
-XMS1  pb    start vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick only, size not critical
-XMS2  start nb    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks well above the ramp current
+* A long pfet stack pulls start up whenever nb is at vss, so MS1 pulls pb low
+* and the core leaves its zero-current state at any ramp rate, or with the
+* supply already up. Once biased, MS2 holds start near vss and the stack's
+* 0.13 uA (tt) is all the branch draws. Power-down holds the branch off by
+* clamping start to vss.
 
-* wire loads
+* Each stack device has its own nwell, with its bulk at its source. On a shared
+* nwell at vin the inner nodes swing up to 4 V below vss during a 10 us ramp in
+* the kit's models, and body effect slows the stack.
+XMS1  pb    start vss   vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pb far below its bias, size not critical
+XMS2  start nb    vss   vss sky130_fd_pr__nfet_01v8 w=2    l=1  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice MN1's W/L, sinks several times the stack current
+XMS3  up1   vss   vin   vin sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ six in series, 0.08 to 0.19 uA over the corners
+XMS4  up2   vss   up1   up1 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ w 0.42 at l 20 stops the ss model with an error
+XMS5  up3   vss   up2   up2 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XMS6  up4   vss   up3   up3 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XMS7  up5   vss   up4   up4 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XMS8  start vss   up5   up5 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* wire loads, the inner stack nodes with the nwell they bias
 Cw1 degen vss 2f
 Cw2 start vss 2f
+Cw3 up1   vss 8f
+Cw4 up2   vss 8f
+Cw5 up3   vss 8f
+Cw6 up4   vss 8f
+Cw7 up5   vss 8f
 
 .ends celer_bias

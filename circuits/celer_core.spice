@@ -1,31 +1,25 @@
 * ============================================================================
-* celer_core.spice: error amplifier, gain stage and Cc
+* celer_core.spice    Error amplifier, gain stage and Cc
 * ============================================================================
 
 .include celer_ea.spice
 .include celer_gain.spice
 
-.subckt celer_core vin vss vref fb vout gate nb pb pc nc
+.subckt celer_core vin vss vref fb vout gate track nb pc nc
 
 * amplifier, reference on the inverting-loop side
-xea vin vss vref fb ea nodea nb pb pc nc celer_ea
+xea vin vss vref fb ea nodea nb pc nc track celer_ea
 
 * gain stage
 xgain vin vss ea gate celer_gain
 
-* Cc, 4 pF on the folded node of the reference side
-* 0.5*gm1/Cc is 0.65 MHz at tt (gm1 33 uS) and 0.76 MHz at ff_hot. At
-* ff_hot and no load the gate pole is 13.5 MHz (18 times that), but the
-* output-stage pole gm2*Cc/(C1*100 pF) is only 0.37 MHz, and the Cc loop at
-* 0 pF crosses near the gate pole, so the no-load points keep the least
-* phase margin.
+* Cc, 3.5 pF on the folded node of the reference side
+* The Cc loop crosses near A2*gm_c/C1 whatever Cc is, but its flat gain
+* (Cc/C1)*A2 sets how far the 3 to 30 pF output pole pulls that crossing.
+* 3.5 pF holds 50 degrees there, and 0.5*gm1/Cc stays below the output-stage
+* pole gm2*Cc/(C1*C_L) at 100 pF.
 * The top plate is on nodea, so the bottom-plate parasitic loads the
 * low-impedance output instead.
-xcc nodea vout sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-
-* wire loads
-cw_ea    ea    vss 3f
-cw_nodea nodea vss 2f
-cw_plate vout  vss 80f
+xcc nodea vout sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 .ends celer_core

@@ -1,84 +1,110 @@
 * ============================================================================
-* celer_ea.spice    Folded-cascode error amplifier with lvt input pair
+* celer_ea.spice    Folded-cascode error amplifier with load-tracking bias
 * ============================================================================
 
-.subckt celer_ea vin vss inp inn out nodea nb pb pc nc
+.subckt celer_ea vin vss inp inn out nodea nb pc nc track
 
 * ----------------------------------------------------------------------------
-* Input pair and tail
+* Tail
 * ----------------------------------------------------------------------------
 
-* tail sink, six bias units (2.8 uA at tt)
-* The pair current sets gm1 and with it 0.5*gm1/Cc. More current buys loop
-* gain at 100 kHz and costs phase margin at no load with 100 pF. The tail and the top sources are
-* repeated unit instances, not nf, because the kit threshold carries a width
-* term in total w and a multi-finger device would not ratio to the bias unit.
-XMT1   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nb unit, gm/ID 20.2 at 0.24 uA/um, L 2, table tt
-XMT2   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT5   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT6   tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One nb unit alone at no load (0.48 uA at tt), so 0.5*gm1/Cc sits far below
+* the no-load output-stage pole with 100 pF. The feed adds three diode units
+* of tracked current and stops at six nb units, a tail of 1.8 uA at 100 uA of
+* load and 3.2 uA at 1 mA (tt). The tail units are repeated instances, not nf,
+* because the kit threshold carries a width term in total w.
+XMTB1  tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nb unit, gm/ID 20.2 at 0.24 uA/um, L 2, table tt
 
-* reference side (inp), two instances
+XMTF1  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six diode units over two, tail gain 3
+XMTF2  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTF3  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTF4  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTF5  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTF6  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMTL1  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ limit, six nb units in series with the feed
+XMTL2  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL3  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL4  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL5  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTL6  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+
+* reference side (inp)
 XMIA1  nodea  inp    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gm/ID 22.8 at 0.09 uA/um, L 2, table tt, area for 1.4 mV pair sigma
 XMIA2  nodea  inp    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* feedback side (inn), two instances
+* feedback side (inn)
 XMIB1  nodeb  inn    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gm/ID 22.8 at 0.09 uA/um, L 2, table tt, area for 1.4 mV pair sigma
 XMIB2  nodeb  inn    tail  vss   sky130_fd_pr__nfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ----------------------------------------------------------------------------
-* Top sources
+* Top sources and their diode
 * ----------------------------------------------------------------------------
 
-* twenty units each (6.1 uA a side at tt), each twice the bias unit's W and L
-* The folded branches carry 4.7 uA so that the amplifier output, which holds
-* C1 (M13's gate, 6 to 8 pF), slews near 0.7 V/us in a load step. The longer
-* L of these units gives less current than the bias unit's W/L suggests. Each unit has
-* four times the bias unit's area, because the top sources' current mismatch
-* is referred to the input through I/gm1.
-XMPA1  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.4 at 0.15 uA/um, L 4, table tt
-XMPA2  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA3  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA4  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA5  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA6  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA7  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA8  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA9  nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA10 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA11 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA12 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA13 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA14 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA15 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA16 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA17 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA18 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA19 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA20 nodea  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The diode carries four nb units of base current and the tracked feed, and
+* the top sources mirror it three to one. The feed rises by exactly half the
+* tail's rise in each top source, so the folded branches keep 5.8 uA (tt) at
+* every load and no common rise reaches out through Cc.
+XMPD1  ptop   ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ top-source unit, four in the diode
+XMPD2  ptop   ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD3  ptop   ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD4  ptop   ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XMPB1  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.4 at 0.15 uA/um, L 4, table tt
-XMPB2  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB3  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB4  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB5  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB6  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB7  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB8  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB9  nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB10 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB11 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB12 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB13 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB14 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB15 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB16 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB17 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB18 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB19 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB20 nodeb  pb     vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB1  ptop   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ base, four nb units
+XMDB2  ptop   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB3  ptop   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB4  ptop   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMDF1  ptop   tracked xdiode vss  sky130_fd_pr__nfet_01v8  w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one diode unit over two, times three is half the tail gain
+XMDL1  xdiode nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ limit, one nb unit, times three is half the tail's
+
+* twelve units a side (6.0 uA at tt, no load); each unit has four times the
+* bias unit's area, because their mismatch is referred to the input through I/gm1
+XMPA1  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.4 at 0.15 uA/um, L 4, table tt
+XMPA2  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA3  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA4  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA5  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA6  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA7  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA8  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA9  nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA10 nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA11 nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA12 nodea  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+XMPB1  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.4 at 0.15 uA/um, L 4, table tt
+XMPB2  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB3  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB4  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB5  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB6  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB7  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB8  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB9  nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB10 nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB11 nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB12 nodeb  ptop   vin   vin   sky130_fd_pr__pfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Load tracking
+* ----------------------------------------------------------------------------
+
+* MT in celer_pass copies MP at 1/80. Its cascode sits at pc, so track stays
+* near 1.33 to 1.45 V up to 300 uA of load and MT copies MP within 10 %.
+XMCT   tracked pc    track vin   sky130_fd_pr__pfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ source-gate drop near 1.1 V at 0.2 to 1.5 uA, table tt
+
+* The dead zone takes the first nb unit (0.48 uA at tt) of MT's current. The
+* no-load MT current is 0.18 to 0.23 uA over the corners, so nothing reaches
+* the diode at no load and the slow no-load loop keeps its fixed bias.
+XMDZ1  tracked nb    vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dead zone, one nb unit
+
+XMDT1  tracked tracked vss   vss   sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tracking diode, two units
+XMDT2  tracked tracked vss   vss   sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Folded cascodes
@@ -96,18 +122,10 @@ XMCB   out    pc     nodeb nodeb sky130_fd_pr__pfet_01v8     w=8 l=0.35 nf=2 ad=
 
 * diode side from nodea
 XMKA   mirror nc     lowa  vss   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 16.1 at 1.2 uA/um, L 1, table tt
-XMMA   lowa   mirror vss   vss   sky130_fd_pr__nfet_01v8     w=3 l=1   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gm/ID 14.7 at 1.6 uA/um, L 1, table tt, short for the mirror pole
+XMMA   lowa   mirror vss   vss   sky130_fd_pr__nfet_01v8     w=4.5 l=1 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58  $ gm/ID 14.7 at 1.6 uA/um, L 1, table tt, short for the mirror pole
 
 * output side
 XMKB   out    nc     lowb  vss   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 16.1 at 1.2 uA/um, L 1, table tt
-XMMB   lowb   mirror vss   vss   sky130_fd_pr__nfet_01v8     w=3 l=1   nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gm/ID 14.7 at 1.6 uA/um, L 1, table tt, short for the mirror pole
-
-* wire loads, nodea and nodeb include the cascode nwell
-Cw1 nodea  vss 6f
-Cw2 nodeb  vss 6f
-Cw3 tail   vss 3f
-Cw4 mirror vss 3f
-Cw5 lowa   vss 1f
-Cw6 lowb   vss 1f
+XMMB   lowb   mirror vss   vss   sky130_fd_pr__nfet_01v8     w=4.5 l=1 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58  $ gm/ID 14.7 at 1.6 uA/um, L 1, table tt, short for the mirror pole
 
 .ends celer_ea

@@ -7,8 +7,8 @@
 * stability bench injects between the two ends of this very netlist.
 .subckt celer_rail_open vin vout vref vss gcore gpass
 xbias vin vss nb pb pc nc celer_bias
-xcore vin vss vref fb vout gcore nb pb pc nc celer_core
-xpass vin gpass vout celer_pass
+xcore vin vss vref fb vout gcore track nb pc nc celer_core
+xpass vin gpass vout track celer_pass
 xdiv  vout fb vss celer_divider
 
 * wire loads between blocks
@@ -20,6 +20,7 @@ cw_gcore gcore vss 5f
 cw_gpass gpass vss 5f
 cw_fb    fb    vss 3f
 cw_vout  vout  vss 20f
+cw_track track vss 5f
 .ends celer_rail_open
 
 .subckt celer_rail vin vout vref vss

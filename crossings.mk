@@ -1,0 +1,12 @@
+# ============================================================================
+# crossings.mk: shortest benches at the crossing corners
+# ============================================================================
+
+CROSSINGS_BASE ?= signoff/celer_rail.toml
+
+.PHONY: crossings
+
+# once before the corners count as closed, never in CI; a failed bench fails the target
+crossings: deps
+	rm -rf build/crossings
+	$(PYTHON) -m tools.crossings --base $(CROSSINGS_BASE) --out build/crossings -j 2
