@@ -73,11 +73,15 @@ The undershoot row stands in the pending list.
 With the faster amplifier the output overshoots by 7.1 % after the 10 us ramp
 at ff_hot with no load (2.4 % at tt).
 
-*Cause.* Not traced yet. The overshoot appeared when the amplifier currents
-were raised (note 1.3); with only the divider as load, nothing but the loop
-pulls the output back down.
+*Cause.* The capacitive start-up kick brought the bias up within a few
+microseconds of the ramp, while the output was still far from regulation, so
+the fast amplifier drove the pass gate hard and the output overran with only
+the divider to pull it back.
 
-*Fix.* None yet; the row stands in the pending list.
+*Fix.* The bias start-up of note 1.8 brings the bias up about a microsecond
+after the ramp ends, and the no-load amplifier bias of Section 3 is slower.
+The overshoot is 1.6 % at ff_hot with no load (whole sign-off run, extracted
+core).
 
 1.5 Dropout sweep ended before the 1 % point
 --------------------------------------------
@@ -108,6 +112,102 @@ Read as the source current, ID at -40 C was swamped below about 1 pA by
 ngspice's gmin conductance, so gm/ID fell towards zero at low VGS.
 
 *Fix.* The tables use the channel current reported by the device model.
+
+1.8 Bias did not start with the supply already up
+-------------------------------------------------
+
+A bench of celer_bias alone (``bias_start``) held nb at vss and pb at vin
+while the supply was already at its final value. The drop across the beta
+multiplier's resistor stayed between 2 nV and 2 uV at every corner, so the
+bias never started. On a 1 ms ramp it did start.
+
+*Cause.* The start-up was a 0.2 pF MIM capacitor from vin that kicked node
+``start`` during a fast ramp. It gave nothing on a slow ramp or a live supply.
+
+*Fix.* A stack of six long pfets (w 0.55, l 20, gates at vss) pulls ``start``
+high whenever nb is at vss, and MS2 holds it near vss once biased. The stack
+draws 0.08 to 0.19 uA over the corners. The bias now starts within 0.09 us of
+a live supply and before the end of a 1 ms ramp at every corner
+(``signoff sim signoff/celer_rail.toml bias_start --corner tt,ss_cold,ff_hot``,
+schematic).
+
+1.9 Start-up stack nodes below vss
+----------------------------------
+
+With the six stack pfets in one nwell at vin, the inner stack nodes swung to
+about -3.9 V during the 10 us ramp in the kit's models. Each stack pfet now has
+its own nwell with its bulk at its source, and the swing is gone. A w of 0.42
+at l 20 stopped the ss model with "Pclm not positive", so w is 0.55.
+
+1.10 Regulation sweep settled at -18.7 V
+----------------------------------------
+
+At ss_cold one mismatch sample (sample 9) read an output error of 1432 % at
+1 mA, and its log held gmin stepping failures. At vin 1.905 V the DC sweep had
+found vout at -18.65 V, with the pass gate at 1.62 V and ``ea`` at 0.14 V.
+
+*Cause.* Each point of the DC sweep restarts from gmin stepping, so it may
+land on any solution of the equations. With an ideal 1 mA sink the sweep found
+one where MP is off and its drain junction, in breakdown, feeds the sink. The
+circuit has no such state with a real load: a start from a dead supply with
+the same sample settles at 1.3585 V, equal to the DC answer at the other
+points of the sweep.
+
+*Fix.* The regulation bench loads the output with a sink that needs headroom
+(it fades out below about 0.3 V), as the dropout bench does. The sample then
+reads 1.3585 V over the whole input range. The ``op_agreement`` rows compare
+the DC solution with a start from a dead supply at 0, 1 and 5 mA at every
+corner, and with 30 mismatch samples at 5 mA.
+
+1.11 Accuracy lost with the lower tail current
+----------------------------------------------
+
+With the load-tracking amplifier (Section 3) ss_cold sample 9 read 3.07 %
+against the 3 % row, where the first circuit's worst sample read 2.07 %.
+
+*Cause.* Not separated by runs. The top sources went from twenty units a
+side to twelve, and the NMOS mirror (w 3, l 1, 3 um2 a device) was kept. A
+hand estimate puts the mirror first: its current mismatch is referred to the
+input through I/gm1, with gm1 near 25 uS at 1 mA and ss_cold.
+
+*Fix.* The mirror devices are w 4.5 at l 1. A larger mirror lowers its pole,
+which sits inside the Cc loop: w 6 at l 2 cost 6 degrees of margin at
+100 uA and 3 pF. The worst sample now reads 2.85 % (``signoff sim
+signoff/celer_rail.toml regulation --corner tt,ss_cold,ff_hot``, schematic).
+
+1.12 Drawn core added 260 fF to nodea
+-------------------------------------
+
+The first extraction of the drawn core gave nodea 263 fF and ``ea`` 225 fF,
+against 8 fF and 3 fF of estimated wire load, and cost 6 to 10 degrees of
+margin at tt.
+
+*Cause.* Magic counts metal4 over the MIM as metal4-to-metal3 overlap on top
+of the MIM's own capacitance, and the kit's generator covers the whole plate
+with metal4. On ``ea`` and ``gate`` the fringe from every source and drain
+strip of M13 and Ma onto their poly adds up over 250 fingers.
+
+*Fix.* Cc is drawn with a contact strip on its near edge only, and metal1
+covers 40 % of each strip of M13 and Ma. nodea now extracts at 51 fF and
+nodeb at 56 fF. ``ea`` stays near 300 fF, most of it M13's own poly and
+source fringe.
+
+1.13 Extracted DC sweeps five times slower
+------------------------------------------
+
+With the extracted core a regulation run took about two minutes against 20 s
+on the schematic, and the whole sign-off run would have exceeded its budget.
+
+*Cause.* Magic extracts M13 and Ma finger by finger, about 250 devices against
+two instances in the schematic, and every DC sweep point restarts from gmin
+stepping, because Newton does not converge from the previous point. The
+restart was traced to the amplifier's cascoded NMOS mirror (without it an
+amplifier sweep needs none), but no cure short of a circuit change was found:
+a larger iteration limit, KLU, a lower gmin and off-bin lengths did not help.
+
+*Fix.* The regulation bench sweeps 21 points over the input range in place of
+65, since the error is smooth in vin, and the mismatch operating-point run is
+held to 5 mA.
 
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
@@ -180,3 +280,164 @@ search also tried, outside the plan, a slew-boost device coupled to the output
 (undershoot near 400 mV at every corner, rejection 2 dB lower) and a series
 RC at the amplifier output (more margin at 100 pF only). Neither is adopted,
 because each changes the architecture and would need its own review first.
+
+3. Load-tracking amplifier bias
+===============================
+
+3.1 Circuit
+-----------
+
+MT in celer_pass is three of MP's 5 um fingers at its L 0.18, so it carries
+I_MP/K with K = 80. Its drain (``track``) reaches celer_ea through a pfet
+cascode with its gate at pc. The cascode's source-gate drop is near 1.1 V at
+0.2 to 1.5 uA, so ``track`` sits at 1.31 to 1.44 V up to 100 uA of load and MT
+copies MP within 10 % up to 300 uA. Below the cascode, one nb unit is the dead
+zone and two nfet units are the tracking diode (node ``tracked``).
+
+The diode feeds the tail through six units in series with six nb units, which
+limit the feed, and feeds the top-source diode through one unit in series
+with one nb unit. The top sources mirror their diode three to one, so each
+rises by exactly half the tail's rise and the folded branches keep their
+current at every load. pb is no longer used in the core, because the top
+sources take their gate from their own diode, which carries four nb units of
+base current and the tracked feed.
+
+3.2 Attempts on the loop rows
+-----------------------------
+
+Attempts 5 to 8 follow the four of Section 2 and use the tracking bias. Their
+figures come from a scratch harness that writes the blocks with the sizes
+named and runs the project's stability, psrr, load-step and start-up decks at
+the three corners, schematic with estimated wire loads. Stability is taken at
+0, 100 uA, 1 mA and 5 mA with 0, 3, 10, 30 and 100 pF. Each cell gives
+tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizing
+     - Worst margin (deg)
+     - Rejection at 100 kHz (dB)
+     - DC spread (dB)
+     - Undershoot (mV)
+   * - 5
+     - K 80, M13 W 330 L 4, Cc 4 pF, tail base three nb units, tail feed
+       gain 3 limited at twelve units, twelve top-source units a side
+     - 26.5 / 32.1 / 23.2
+     - 32.6 / 30.7 / 33.6
+     - 15.3 / 19.2 / 13.4
+     - 470 / 627 / 377
+   * - 6
+     - As 5, M13 W 660 L 4 (C1 doubled), tail base one unit
+     - 47.9 / 50.5 / 45.9
+     - 26.3 / 25.2 / 26.3
+     - 0.3 / 14.8 / 8.5
+     - 867 / 1069 / 722
+   * - 7
+     - As 6, tail limit six units, Cc 3.5 pF
+     - 51.6 / 54.4 / 51.0
+     - 24.9 / 23.5 / 25.3
+     - 3.4 / 17.0 / 5.2
+     - 958 / 1196 / 783
+   * - 8
+     - As 7, M13 L 5, Cc 3.9 pF, mirror w 4.5 (the circuit in circuits/)
+     - 57.1 / 58.9 / 53.0
+     - 23.2 / 21.8 / 23.7
+     - 7.2 / 19.6 / 1.0
+     - 1372 / 1653 / 1129
+
+Attempt 5 meets the rejection row at every corner but leaves 23 degrees at
+100 uA and 0 pF. The binding points of every attempt lie at 100 uA, where
+the rejection also lies, so the tracking bias separates the no-load point
+from 100 uA but not the two demands at 100 uA from each other. At 100 uA the
+rejection goes as A2*beta*gm1/C1, the Cc loop at 0 to 30 pF crosses near
+A2*gm_c/C1, and the lead at 100 pF needs gm_c several times beta*gm1. Raising
+the tracking gain to lift gm1 at 100 uA (tail gain 6 over attempt 5) gave
+36 dB of rejection and 18 degrees at 100 uA and 100 pF. About 20 further
+sizings between attempts 5 and 8 stayed on the same line, 3 to 4 degrees
+of margin for each decibel of rejection, as in Section 2.
+
+The phase margin rows were given priority. Attempt 8 holds them with room for
+the drawn core, which costs up to 6 degrees at 100 uA and 3 pF. The rejection
+at 100 kHz, the DC spread and the undershoot stay in the pending list with
+the best figures above. The undershoot grew with C1, and a slew assist on
+``ea`` with no quiescent current and no capacitor was not tried.
+
+The DC spread at ss_cold comes from the 100 uA end: its DC rejection is 78 to
+80 dB there against 60 to 62 dB at 5 mA, while at tt and ff_hot the two ends
+lie within 1 to 7 dB.
+
+3.3 Currents against load
+-------------------------
+
+The table below gives the amplifier's tail and folded currents and MT's
+current against I_MP/80, from ``make currents`` (schematic). Each cell gives
+tt / ss_cold / ff_hot. The folded branches are the mean of the two sides,
+which differ by less than 0.3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Tail (uA)
+     - Folded branch (uA)
+     - MT / (I_MP/80)
+   * - 0
+     - 0.48 / 0.34 / 0.65
+     - 5.75 / 4.02 / 7.82
+     - 1.07 / 1.04 / 1.08
+   * - 100 uA
+     - 1.82 / 1.54 / 2.02
+     - 5.76 / 4.02 / 7.84
+     - 0.98 / 0.95 / 1.00
+   * - 300 uA
+     - 2.81 / 2.13 / 3.47
+     - 5.74 / 4.01 / 7.83
+     - 0.93 / 0.89 / 0.95
+   * - 1 mA
+     - 3.23 / 2.31 / 4.31
+     - 5.73 / 4.00 / 7.80
+     - 0.85 / 0.76 / 0.87
+   * - 5 mA
+     - 3.30 / 2.33 / 4.45
+     - 5.73 / 4.00 / 7.81
+     - 0.46 / 0.24 / 0.64
+
+At no load MT carries 0.18 to 0.23 uA against a dead zone of one nb unit
+(0.34 to 0.65 uA), so no tracked current reaches the amplifier. At 100 uA the
+tail is 3.1 to 4.5 times its no-load value. At 300 uA it has reached 78 to
+91 % of its full-load value, where the limit holds it. The folded branches
+move by less than 0.5 % from no load to 5 mA, as the branch-neutral feed
+intends. Above 1 mA MT leaves its copy of MP, because ``track`` rises to
+1.6 to 1.8 V and MT's drain-source voltage falls. The limit holds the feeds
+there, so that error does not reach the amplifier.
+
+3.4 Feeds frozen
+----------------
+
+``make frozen`` runs psrr and stability at 100 uA with the feeds into the
+tail and the top-source diode frozen (their gates keep the DC value and see no
+signal), beside the same runs with the feeds live, both on the schematic. The
+rejection at 100 kHz moves by less than 0.01 dB at every corner (23.25,
+21.77 and 23.68 dB live at tt, ss_cold and ff_hot). The margin at 100 uA moves
+by at most 2 degrees over 0 to 100 pF, frozen above live at 30 pF
+(60.9 against 59.2 degrees at tt) and below it at 3 pF (57.6 against 58.6).
+The positive loop through Cc and MT is therefore too weak to matter, as the
+branch-neutral feed intends, and no filtered feed of gm_c was added.
+
+4. Crossing corners
+===================
+
+``make crossings`` runs the shortest bench of each block at three crossing
+corners: ss at -40 C with resistors and capacitors low at 1.95 V and at
+1.65 V, and ff at 85 C and 1.65 V with resistors and capacitors high. It was
+run once, on the first circuit with the new bias start-up and before the
+load-tracking bias, all schematic. The bias started at every crossing
+(0.09 us at worst with the supply already up), regulation held (0.18 %),
+start-up held (15.1 us, 1.7 % overshoot), and the rejection at 100 kHz read
+30.1 dB at worst. The stability bench missed at 12 of 18 points (29.2 degrees
+at ff with passives high, no load, 0 pF), as the first circuit did at the
+normal corners, and the DC spread read 42.3 dB there. The crossings have not
+been run again on the circuit now in circuits/, so they stand in the pending
+list.

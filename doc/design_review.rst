@@ -164,10 +164,13 @@ The rows below record the status of each second-review case.
    * - Case
      - Status
    * - R2-1
-     - Still open: the floor is dropped, both rows listed as pending.
+     - Fixed for the margin: with the load-tracking bias (Section 4) the
+       no-load points hold 50 degrees at 0 and 100 pF at every corner. The
+       rejection at 100 kHz that the floor was meant to give stays open
+       (``psrr_100k`` in the pending list).
    * - R2-2
-     - Covered by the project row ``phase_margin_mid_cload``, which is run at
-       every corner and is listed as pending (25.4 degrees at worst).
+     - Fixed: ``phase_margin_mid_cload`` (3, 10 and 30 pF at every load and
+       corner) is met with the drawn core.
    * - R2-3
      - Not built yet: the rule is in the pending entry ``logic``.
 
@@ -245,3 +248,65 @@ Every such figure is schematic, from the whole sign-off run
 The reviewer found the gate pole at N = 2, the Cc loop at 100 pF and at 0 pF
 with 5 mA, the folded currents, the full-load gain-stage current and the core
 area sound.
+
+4. Review of the loop amendment
+===============================
+
+The loop was amended with a load-tracking amplifier bias, and the amendment
+was reviewed by one fresh reviewer who saw only the specification and the
+plan. The table below lists the findings with the test or run that covers
+each. Figures are from the whole sign-off run
+``signoff run signoff/celer_rail.toml`` with the drawn core extracted, unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - R3-1
+     - The tracking's range lay above 100 uA, so it could not tell no load
+       from 100 uA.
+     - serious
+     - A dead zone of one nb unit, a tail gain of 3 and a limit of six nb
+       units. The tail rises from 0.34 to 0.65 uA at no load to 1.5 to
+       2.0 uA at 100 uA (3.1 to 4.5 times) and reaches 78 to 91 % of its
+       full-load value at 300 uA.
+     - ``make currents`` (the ``currents`` bench, schematic, every corner,
+       recorded in the design notes, Section 3.3); ``phase_margin``,
+       ``phase_margin_mid_cload`` and ``phase_margin_knees``.
+   * - R3-2
+     - The tracking closed a positive loop through Cc and carried supply
+       ripple.
+     - serious
+     - The top sources rise by exactly half the tail's rise, so the folded
+       branches keep their current at every load. No filtered feed of gm_c
+       was needed.
+     - ``make frozen`` (psrr and stability with the feeds frozen, recorded
+       in the design notes, Section 3.4); ``phase_margin_knees`` at 20, 40,
+       200 and 400 uA.
+   * - R3-3
+     - MT was not a copy of MP.
+     - moderate
+     - A pfet cascode at pc holds ``track`` at 1.31 to 1.44 V up to 100 uA;
+       the dead zone is twice the largest no-load MT current.
+     - ``make currents``, which prints MT's current against I_MP/K (0.95 to
+       1.08 up to 100 uA).
+   * - R3-4
+     - Separate feed devices added random offset at 1 mA.
+     - moderate
+     - The tracked current enters the diode of the top sources, and the
+       top-source pair sits in the input pair's common centroid in the
+       drawn core.
+     - ``accuracy`` (30 samples at every corner).
+   * - R3-5
+     - The wide M13 trial was misdescribed.
+     - minor
+     - M13 is W 660, L 5 (2.6 times the first circuit's W/L and 2.5 times
+       its area); its swing and gm/ID come from the tables at L 4 and 5.
+     - The design notes, Section 3.2, and the comment beside M13 in
+       celer_gain.

@@ -63,13 +63,19 @@ def test_second_operating_point_is_caught(tmp_path):
 # failed DC solutions
 
 @pytest.mark.parametrize("log, marker", [
-    ("gmin_failed.log", "gmin stepping failed"),
+    ("gmin_failed.log", "True gmin stepping failed"),
     ("transient_op.log", "Transient op started"),
     ("op_aborted.log", "Error"),
 ])
 def test_failed_dc_solution_fails(tmp_path, log, marker):
     with pytest.raises(MeasureError, match=marker):
         op_check.op_check(run_folder(tmp_path, log=log))
+
+
+def test_true_gmin_stepping_after_dynamic_failure_passes(tmp_path):
+    text = (CASES / "true_gmin_completed.log").read_text()
+    assert "Dynamic gmin stepping failed" in text
+    op_check.check_dc_log(CASES / "true_gmin_completed.log")
 
 
 def test_completed_gmin_stepping_passes(tmp_path):

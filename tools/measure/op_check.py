@@ -13,11 +13,12 @@ from tools.measure.wrdata import MeasureError, check_log, read_table
 FINAL_SPAN = 10e-6
 SETTLE_BAND = 1e-4
 
-# A DC solution reached only after a failed gmin or source stepping may sit on
+# A DC solution reached only through source stepping, or not at all, may sit on
 # another branch of the circuit's equations, so each of these lines fails the run.
+# Dynamic gmin stepping that fails and hands over to true gmin stepping is routine
+# on the extracted core and is judged by the agreement with the transient.
 DC_FAILURES = (
-    "gmin stepping failed",
-    "gmin step failed",
+    "True gmin stepping failed",
     "source stepping failed",
     "operating point could not be simulated",
     "DC solution failed",

@@ -8,81 +8,118 @@ device MP, sits between the error amplifier and the pass gate, so the pass gate
 follows supply ripple and MP's source-gate voltage stays still at light load
 as at full load.
 
-This is the first transistor-level cut, at schematic level. The core is not
-drawn yet, and the model, the power-down and trim logic and the datasheet are
-not built yet (see `signoff/pending`).
+The amplifier's bias follows the load. A copy MT of the pass device carries
+1/80 of its current into the amplifier, where a dead zone, a gain of three
+and a limit turn it into tail and top-source current, so the loop is slow and
+stable at no load and faster at 100 uA. The core (amplifier, gain stage and
+Cc) is drawn by a script and simulated from its extraction. The model, the
+power-down and trim logic and the datasheet are not built yet (see
+`signoff/pending`).
 
 ## 1. Block diagram
 
 ```
- vin ─┬──────────────┬────────────────────────┬──────────────┐
-      │              │                        │ Ma (diode)   │ MP
-  ┌───┴───┐ nb pb ┌──┴────────────────┐  ea   ├──── gate ────┤ celer_pass
-  │ bias  ├──────►│ folded-cascode EA ├──► M13 (celer_gain)  │
-  └───┬───┘ pc nc │ lvt pair          │       │              ├───── vout
-      │           └──┬──────────┬─────┘       │              │
- vref ┼──────────── inp      nodea ◄── Cc (MIM, 4 pF) ◄──────┤
+ vin ─┬──────────────┬────────────────────────┬──────────────┬─────────────┐
+      │              │                        │ Ma (diode)   │ MP          │ MT (MP/80)
+  ┌───┴───┐ nb pc ┌──┴────────────────┐  ea   ├──── gate ────┼─────────────┤ celer_pass
+  │ bias  ├──────►│ folded-cascode EA ├──► M13 (celer_gain)  │             │
+  └───┬───┘    nc │ lvt pair          │◄────────── track ────┼─────────────┘
+      │           └──┬──────────┬─────┘       │              ├───── vout
+ vref ┼──────────── inp      nodea ◄── Cc (MIM, 3.9 pF) ◄────┤
   fb ─┼──────────── inn                                      │
       │                                   fb ◄── divider ◄───┘
  vss ─┴─────────────────────────────────────── (2 x R, res_high_po)
 ```
 
-The blocks are one SPICE file each in `circuits/`.
+The blocks are one SPICE file each in `circuits/`. The table below gives
+their ports in the order of the `.subckt` line.
 
 | Block | Subcircuit | Ports |
 |---|---|---|
 | Bias | `celer_bias` | vin vss nb pb pc nc |
-| Error amplifier | `celer_ea` | vin vss inp inn out nodea nb pb pc nc |
+| Error amplifier | `celer_ea` | vin vss inp inn out nodea nb pc nc track |
 | Gain stage | `celer_gain` | vin vss in gate |
-| Core | `celer_core` | vin vss vref fb vout gate nb pb pc nc |
-| Pass device | `celer_pass` | vin gate vout |
+| Core | `celer_core` | vin vss vref fb vout gate track nb pc nc |
+| Pass device | `celer_pass` | vin gate vout track |
 | Divider | `celer_divider` | vout fb vss |
 | Regulator | `celer_rail` | vin vout vref vss |
 
+No core device uses pb, because the top sources take their gate from their
+own diode, which carries the base and the tracked current alike. pb stays a
+port of the bias.
+
 ## 2. Results
 
-The table below gives each row of the specification that has a bench. Every
-figure is a schematic simulation from the whole sign-off run
-`signoff run signoff/celer_rail.toml` (the run that `make test` makes), taken
-as the worst over the corners named. Rows marked open stand in
-`signoff/pending`.
+The table below gives each row of the specification that has a bench, as the
+worst over the corners named. Every figure comes from the whole sign-off run
+`signoff run signoff/celer_rail.toml` (the run that `make test` makes), with
+celer_core extracted from its layout and the other blocks as schematics.
+Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Level | Status |
 |---|---|---|---|---|---|
-| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.08 % | tt | schematic | met |
-| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.17 % | ff_hot | schematic | met |
-| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 2.07 % | ss_cold | schematic | met |
-| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 29.2 dB | ss_cold | schematic | open |
-| DC rejection at 100 uA | at least 50 dB | 79.9 dB | ff_hot | schematic | met |
-| DC rejection at 5 mA | at least 50 dB | 53.9 dB | ff_hot | schematic | met |
-| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 26.2 dB | tt | schematic | open |
-| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 14.2 dB | ss_cold | schematic | missed |
-| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 21.1 deg | ff_hot | schematic | open |
-| Load-step undershoot, 100 pF | at most 300 mV | 982 mV | ss_cold | schematic | open |
-| Load-step settling to 1 % | at most 5 us | 2.75 us | ss_cold | schematic | met |
-| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 145 mV | ss_cold, 85 C | schematic | met |
-| Start-up to 90 %, 10 us ramp | at most 30 us | 11.8 us | ss_cold | schematic | met |
-| Start-up overshoot | at most 5 % | 7.1 % | ff_hot | schematic | open |
-| Bias start-up to 90 % | at most 30 us | 7.8 us | ss_cold | schematic | met |
-| Quiescent current, no load | at most 40 uA | 37.5 uA | tt | schematic | met |
-| Quiescent current, no load (stretch) | at most 25 uA | 37.5 uA | tt | schematic | missed |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.14 % | tt | extracted core | met |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.30 % | ff_hot | extracted core | met |
+| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 1.90 % | ss_cold | extracted core | met |
+| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 21.1 dB | ss_cold | extracted core | open |
+| DC rejection at 100 uA | at least 50 dB | 67.6 dB | ff_hot | extracted core | met |
+| DC rejection at 5 mA | at least 50 dB | 60.2 dB | ss_cold | extracted core | met |
+| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 19.8 dB | ss_cold | extracted core | open |
+| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 8.2 dB | ss_cold | extracted core | missed |
+| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 52.7 deg | ff_hot | extracted core | met |
+| Load-step undershoot, 100 pF | at most 300 mV | 1677 mV | ss_cold | extracted core | open |
+| Load-step settling to 1 % | at most 5 us | 4.55 us | ss_cold | extracted core | met |
+| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 102 mV | ss_cold, 85 C | extracted core | met |
+| Start-up to 90 %, 10 us ramp | at most 30 us | 26.3 us | ss_cold | extracted core | met |
+| Start-up overshoot | at most 5 % | 1.59 % | ff_hot | extracted core | met |
+| Bias start-up to 90 %, 10 us ramp | at most 30 us | 11.2 us | ss_cold | extracted core | met |
+| Quiescent current, no load | at most 40 uA | 39.5 uA | tt | extracted core | met |
+| Quiescent current, no load (stretch) | at most 25 uA | 39.5 uA | tt | extracted core | missed |
 
-Two rows are the project's own. `phase_margin_mid_cload` holds the phase
-margin to 50 degrees at 3, 10 and 30 pF (25.4 degrees at worst, open), and
-`ringing_0pf` checks that a 20 uA step at 0 pF dies out at tt (0.0004 of its
-first excursion, met). The Celer-Rail design notes give the causes of the open
-rows and the attempts made on them, and the Celer-Rail design review findings
-list each fault found in the plan with the test or run that covers it.
+The project's own rows are listed below, from the same run.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| `phase_margin_mid_cload`: 3, 10 and 30 pF at every load | at least 50 deg | 52.3 deg (ff_hot, 100 uA, 3 pF) | met |
+| `phase_margin_knees`: 20, 40, 200 and 400 uA at 0 and 100 pF | at least 50 deg | 55.3 deg (ff_hot, 200 uA, 100 pF) | met |
+| `ringing_0pf`: 20 uA step at 0 pF, tt | at most 0.1 | 0.026 (no load) | met |
+| `bias_start`: celer_bias alone, 1 ms ramp and live supply | at most 30 us | 0.07 us (ss_cold, live supply) | met |
+| `op_agreement`: DC solution against a start from a dead supply, 0, 1 and 5 mA | at most 1 mV | 0.00001 mV | met |
+| `op_agreement_mismatch`: as above at 5 mA, 30 samples | at most 1 mV | 0.0000012 mV (tt) | met |
+
+The drawn core has its own configuration, `signoff/celer_core.toml`. Its
+run (`signoff run signoff/celer_core.toml`) finds no Magic or KLayout DRC
+error, an LVS match in netgen and an area of 19,746 um2, and catches the
+planted layout fault. Its one row, the amplifier's DC gain from vref to `ea`
+at ss_cold, reads 55.3 dB (extracted) against the 66 dB that the design
+review's finding DR-5 asks for, and stands in the pending list.
+
+The Celer-Rail design notes give the causes of the open rows and the
+recorded attempts on them, and the Celer-Rail design review findings list
+each fault found in the plan with the test or run that covers it.
 
 ## 3. Use
 
-Two commands cover the work:
+These make targets cover the work:
 
-- `make typical` runs every bench once at the typical corner through
-  `signoff sim` and prints its figures.
+- `make typical` draws the core and runs every bench once at the typical
+  corner through `signoff sim`, printing its figures.
 - `make test` installs the Python packages that the scripts import, runs the
-  unit tests, rebuilds the gm/ID tables, runs `signoff run
-  signoff/celer_rail.toml` whole and prints `signoff/pending`.
+  unit tests, rebuilds the gm/ID tables, draws the core
+  (`build/layout/celer_core.gds`), runs `signoff run signoff/celer_rail.toml`
+  and `signoff run signoff/celer_core.toml` whole and prints
+  `signoff/pending`. CI runs this target.
+- `make layout` draws the core alone, and `make layout-png` renders
+  `doc/images/celer_core_layout.png` from it.
+- `make currents` prints the amplifier's tail and folded currents and MT's
+  current against I_MP/80 at 0, 100 uA, 300 uA, 1 mA and 5 mA at every
+  corner (schematic only, because it reads device currents by name).
+- `make frozen` runs psrr and stability at 100 uA with the tracking feeds
+  frozen, beside the same runs with them live.
+- `make crossings` runs each block's shortest bench at the crossing corners
+  (slow and cold, fast and hot at 1.65 V, passives opposite the
+  transistors). It is kept out of CI, and its results are recorded in the
+  design notes.
 
 `make gmid` alone rebuilds the gm/ID tables in `build/gmid/` from ngspice
 sweeps of the kit; the copies in `tools/gmid/tables/` are generated by it and
@@ -95,20 +132,23 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 
 ## 4. Run time
 
-On the 8-core machine that CI uses, `.ci/run` on a fresh clone with an empty
-HOME took 3 min 7 s in all (22 min 51 s of processor time), most of it the
-whole sign-off run. One bench run at one corner took under 3 s on one thread
-(start-up at ss_cold, both loads, 2.7 s). Both are within the budget of 30
-minutes for CI and two minutes for a bench run.
+On the 8-core machine that CI uses, `make test` took 18 min 24 s in all
+(130 min of processor time), most of it the regulation and operating-point
+runs on the extracted core, whose DC sweeps are five times slower than on the
+schematic (design notes, note 1.13). That run had the mismatch
+operating-point row at tt only. It now runs at every corner, which adds
+about 90 runs of 15 s each. The budget is 30 minutes for CI.
 
 ## 5. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | the blocks, hand-written SPICE |
-| `benches/` | one ngspice deck a bench |
+| `benches/` | one ngspice deck a bench, and the run patch of `make frozen` |
+| `layout/` | the layout script of celer_core and its PNG renderer |
 | `tools/gmid/` | gm/ID sweep, extraction and lookup, with the committed tables |
-| `tools/measure/` | figures of the benches: loop gain by double injection, transients |
-| `tests/` | unit tests; own inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review findings and design notes |
+| `tools/measure/` | figures of the benches: loop gain by double injection, transients, bias start-up, operating-point check |
+| `tools/crossings/` | the crossing corners and their driver |
+| `tests/` | unit tests; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review findings, design notes and the layout image |
