@@ -132,12 +132,11 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 
 ## 4. Run time
 
-On the 8-core machine that CI uses, `make test` took 18 min 24 s in all
-(130 min of processor time), most of it the regulation and operating-point
-runs on the extracted core, whose DC sweeps are five times slower than on the
-schematic (design notes, note 1.13). That run had the mismatch
-operating-point row at tt only. It now runs at every corner, which adds
-about 90 runs of 15 s each. The budget is 30 minutes for CI.
+On the 8-core machine that CI uses, `.ci/run` on a fresh clone with an empty
+HOME took 21 min 7 s in all (156 min of processor time), most of it the
+regulation and operating-point runs on the extracted core, whose DC sweeps
+are five times slower than on the schematic (design notes, note 1.13). The
+budget is 30 minutes for CI.
 
 ## 5. Layout of the repository
 
