@@ -22,8 +22,9 @@ op
 set worst = 0
 set worst_1m = 0
 
-* the pin sits 2.5 mV below the source at 5 mA, so it covers 1.65 to 1.95 V
-* within 2.5 mV at every load
+* 21 points: the pin sits 2.5 mV below the source at 5 mA, so the points
+* inside 1.65 to 1.95 V reach both ends at 5 mA and stop 12.5 mV short of
+* 1.95 V at no load
 foreach current 0 1m 5m
   alter vset dc = $current
   dc vsup 1.6525 1.9525 0.015
