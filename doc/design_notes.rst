@@ -429,15 +429,40 @@ branch-neutral feed intends, and no filtered feed of gm_c was added.
 4. Crossing corners
 ===================
 
-``make crossings`` runs the shortest bench of each block at three crossing
-corners: ss at -40 C with resistors and capacitors low at 1.95 V and at
-1.65 V, and ff at 85 C and 1.65 V with resistors and capacitors high. It was
-run once, on the first circuit with the new bias start-up and before the
-load-tracking bias, all schematic. The bias started at every crossing
-(0.09 us at worst with the supply already up), regulation held (0.18 %),
-start-up held (15.1 us, 1.7 % overshoot), and the rejection at 100 kHz read
-30.1 dB at worst. The stability bench missed at 12 of 18 points (29.2 degrees
-at ff with passives high, no load, 0 pF), as the first circuit did at the
-normal corners, and the DC spread read 42.3 dB there. The crossings have not
-been run again on the circuit now in circuits/, so they stand in the pending
-list.
+``make crossings`` runs the shortest bench of each block once at three
+crossing corners: ss at -40 C with resistors and capacitors low, at 1.95 V and
+at 1.65 V, and ff at 85 C and 1.65 V with resistors and capacitors high. The
+figures below are from one run of ``make crossings CROSSINGS_JOBS=6`` on the
+circuit now in circuits/, with the extracted core and the other blocks as
+schematics (2 min 42 s). Stability was run at 0, 100 uA and 5 mA with 0 and
+100 pF.
+
+The table gives the worst figure of each bench over the three crossings.
+
+======================  ==================  =========================  ======
+Figure                  Worst               Crossing                   Limit
+======================  ==================  =========================  ======
+bias_start_us           0.067 us            ss, -40 C, 1.65 V           30
+vout_error_pct          0.23 %              ff, 85 C, 1.65 V            3
+vout_1ma_error_pct      0.011 % (nominal)   ss, -40 C                   3
+phase_margin_deg        57.9 deg            ff, 100 uA, 100 pF          50
+startup_us              22.5 us             ss, -40 C, 1.65 V, no load  30
+overshoot_pct           0.72 %              ss, -40 C, 1.95 V, no load  5
+psrr_100k_db            20.8 dB             ff, 85 C, 1.65 V            30
+psrr_dc_100u_db         74.2 dB             ff, 85 C, 1.65 V            50
+psrr_dc_5m_db           55.7 dB             ss, -40 C, 1.65 V           50
+psrr_dc_spread_db       37.7 dB             ss, -40 C, 1.65 V           6
+psrr_1m_db              8.6 dB (stretch)    ss, -40 C, 1.65 V           20
+======================  ==================  =========================  ======
+
+Every block works at the crossings, and every row that the normal corners
+meet is met there too. The stability bench, which missed at 12 of 18 points
+on the first circuit (29.2 degrees), now reads 57.9 degrees at worst. The three
+rejection rows missed here are the ones already missed at the normal corners
+and held in the pending list with their attempts (Section 3). The crossings
+move them further: the rejection at 100 kHz is 0.3 dB lower at ff with
+resistors and capacitors high than at ss_cold (the cause was not traced), and
+the DC spread
+grows to 37.7 dB at ss with passives low and 1.65 V, where the rejection at
+100 uA rises to 93.4 dB while that at 5 mA falls to 55.7 dB. These crossing
+figures stand in the pending list under the rows they miss.
