@@ -7,7 +7,7 @@ CONFIG  := signoff/celer_rail.toml
 CORE_CONFIG := signoff/celer_core.toml
 FROZEN_PSRR      := --schematic --corner tt,ss_cold,ff_hot -j 4
 FROZEN_STABILITY := --schematic --corner tt,ss_cold,ff_hot --at iload=100u --at cload=0,3p,10p,30p,100p -j 4
-BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check
+BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check wakeup trim
 
 .PHONY: all deps gmid typical test pytest signoff pending currents frozen clean
 
@@ -22,13 +22,13 @@ gmid: deps
 	$(PYTHON) -m tools.gmid --out build/gmid
 
 # every bench once at the typical corner
-typical: layout
+typical: layout cosim
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # unit tests and tables, then the whole sign-off; the open rows are printed either way
-test: pytest gmid layout
+test: pytest gmid layout cosim
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	signoff run $(CORE_CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
@@ -36,7 +36,7 @@ test: pytest gmid layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
@@ -69,3 +69,5 @@ clean:
 
 include layout/layout.mk
 include crossings.mk
+include logic/logic.mk flow/flow.mk
+-include model.mk

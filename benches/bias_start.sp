@@ -11,7 +11,7 @@
 vsup sup 0 pwl(0 {vstart} {tramp} {vdd})
 rsup sup vin 0.5
 
-xbias vin 0 nb pb pc nc celer_bias
+xbias vin 0 nb pb pc nc 0 vin celer_bias
 
 * ----------------------------------------------------------------------------
 * Next-stage loads

@@ -13,10 +13,10 @@
 vsup vin 0 {vdd}
 vref vref 0 0.7 ac 1
 
-xbias vin 0 nb pb pc nc celer_bias
-xdut  vin 0 vref fb vout gate track nb pc nc celer_core
+xbias vin 0 nb pb pc nc 0 vin celer_bias
+xdut  vin 0 vref fb vout gate track nb pc nc ea celer_core
 xpass vin gate vout track celer_pass
-xdiv  vout fbdc 0 celer_divider
+xdiv  vout fbdc 0 vin 0 0 0 0 vin 0 0 0 vin vin vin vin 0 vin vin vin celer_divider
 iload vout 0 100u
 cload vout 0 100p
 
@@ -29,7 +29,7 @@ set num_threads=1
 op
 ac dec 5 0.1 10
 let gain = db(v(gate) / v(vref))
-let gain_ea = db(v(xdut.ea) / v(vref))
+let gain_ea = db(v(ea) / v(vref))
 meas ac gain_db find gain at=0.1
 meas ac ea_gain_db find gain_ea at=0.1
 .endc

@@ -7,7 +7,7 @@ vrs  refs 0 0.7
 rref refs vref 1k
 cref vref 0 2p
 
-x1 vin vout vref 0 celer_rail
+x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 * a 5 mA sink that needs headroom: it fades out below about 0.3 V
 bload vout 0 i = 5m * tanh(v(vout) / 0.1)
 cload vout 0 100p

@@ -7,7 +7,7 @@ vrs  refs 0 0.7
 rref refs vref 1k
 cref vref 0 2p
 
-x1 vin vout vref 0 celer_rail
+x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 * edges at 2 us and 9 us, as tools/measure/transient.py expects
 iload vout 0 pwl(0 100u 2u 100u 3u 5m 9u 5m 10u 100u 16u 100u)
 cload vout 0 100p

@@ -11,7 +11,7 @@ vrs  refs 0 0.7
 rref refs vref 1k
 cref vref 0 2p
 
-x1 vin vout vref 0 celer_rail
+x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 * load of 1.4 V / iload, 1.4 Gohm at no load
 rload vout 0 {1.4 / max(iload, 1n)}
 cload vout 0 100p

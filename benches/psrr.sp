@@ -10,11 +10,11 @@ vrs   refs 0 0.7
 rref  refs vref 1k
 cref  vref 0 2p
 
-x1 vin1 vout1 vref 0 celer_rail
+x1 vin1 vout1 vref 0 0 0 0 0 0 vin1 0 0 0 celer_rail
 il1 vout1 0 100u
 cl1 vout1 0 100p
 
-x2 vin2 vout2 vref 0 celer_rail
+x2 vin2 vout2 vref 0 0 0 0 0 0 vin2 0 0 0 celer_rail
 il2 vout2 0 5m
 cl2 vout2 0 100p
 

@@ -8,7 +8,7 @@ vrs  refs 0 0.7
 rref refs vref 1k
 cref vref 0 2p
 
-x1 vin vout vref 0 celer_rail
+x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 * a sink that needs headroom: each DC sweep point restarts from gmin
 * stepping, and an ideal sink lets it settle where vout sits far below vss
 * with MP's drain junction in breakdown

@@ -7,7 +7,7 @@ vrs  refs 0 0.7
 rref refs vref 1k
 cref vref 0 2p
 
-x1 vin vout vref 0 celer_rail
+x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 * 20 uA step in 2 ns at 1 us, as tools/measure/transient.py expects
 iload vout 0 pwl(0 {iload} 1u {iload} 1.002u {iload + 20u})
 cload vout 0 {cload}

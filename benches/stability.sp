@@ -8,7 +8,7 @@ rref refs vref 1k
 cref vref 0 2p
 
 * the regulator with its gate wire opened between core and pass device
-x1 vin vout vref 0 gcore gpass celer_rail_open
+x1 vin vout vref 0 gcore gpass 0 0 0 0 0 vin 0 0 0 celer_rail_open
 iload vout 0 {iload}
 cload vout 0 {cload}
 

@@ -2,7 +2,7 @@
 * celer_bias.spice    Beta multiplier bias with start-up
 * ============================================================================
 
-.subckt celer_bias vin vss nb pb pc nc
+.subckt celer_bias vin vss nb pb pc nc pd pdb
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -64,6 +64,19 @@ XMS5  up3   vss   up2   up2 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=
 XMS6  up4   vss   up3   up3 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XMS7  up5   vss   up4   up4 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XMS8  start vss   up5   up5 sky130_fd_pr__pfet_01v8 w=0.55 l=20 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+
+* Every bias gate goes to the rail that turns its devices off, pc included,
+* because pc is referred to vss. Clamping start holds the start-up branch off,
+* so only the stack's 0.13 uA flows into the clamp.
+XMXN  nb    pd    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXC  nc    pd    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXR  pc    pd    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXS  start pd    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXP  pb    pdb   vin   vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, the inner stack nodes with the nwell they bias
 Cw1 degen vss 2f

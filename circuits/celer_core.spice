@@ -5,7 +5,7 @@
 .include celer_ea.spice
 .include celer_gain.spice
 
-.subckt celer_core vin vss vref fb vout gate track nb pc nc
+.subckt celer_core vin vss vref fb vout gate track nb pc nc ea
 
 * amplifier, reference on the inverting-loop side
 xea vin vss vref fb ea nodea nb pc nc track celer_ea

@@ -209,6 +209,41 @@ a larger iteration limit, KLU, a lower gmin and off-bin lengths did not help.
 65, since the error is smooth in vin, and the mismatch operating-point run is
 held to 5 mA.
 
+1.14 No-load output off by up to 16 % with mismatch
+----------------------------------------------------
+
+The accuracy row is taken at 1 mA and holds 1.9 % over 30 samples at every
+corner, but the same mismatch runs print the error over 0, 1 and 5 mA as well,
+and that figure was not judged. Read sample by sample, it is set at no load.
+In the last whole sign-off run 21 of 30 samples at tt (21 at ss_cold, 19 at
+ff_hot) exceed 3 % at no load, with 16.6 % at tt, 11.9 % at ff_hot and one
+ss_cold sample whose DC sweep settled at 0 V after gmin stepping failed. A
+single-bench regulation run at tt (``signoff sim signoff/celer_rail.toml
+regulation --corner tt``) gives 15.9 % in sample 11 (1.617 V at no load, 1.425 V
+at 1 mA and 5 mA). A start from a dead supply at no load
+(``op_check --corner ss_cold --at iload=0 --samples 30``) agrees with the DC
+solution and spreads the output from 1.31 to 1.63 V, so this is the circuit's
+one operating point, not a second one. Sample 2 of that run had not settled
+within its 10 us window. All figures are schematic of the blocks around the
+extracted core.
+
+*Cause.* At no load the tail carries one nb unit (0.48 uA at tt), so gm1 is
+about 5.5 uS, while each folded branch carries 5.8 uA. A branch mismatch of
+2 % (0.12 uA, about one sigma of the W 4.5 um, L 1 um mirror) is then 21 mV at
+the input and 3 % at the output. At 1 mA the tail is 3.2 uA and the same
+mismatch costs about a sixth as much. The slow no-load loop that the margin
+rows need and the no-load accuracy pull the tail in opposite directions.
+
+*Attempt.* The mirror's lower devices at four times the area (W 9 um, L 2 um,
+same W/L) narrowed the no-load spread at tt to 1.341 to 1.480 V (sigma 2.7 %
+against 5.2 %), but phase_margin_mid_cload fell to 47.2 degrees at ff_hot
+(100 uA, 3 pF) from the mirror pole, in a scratch copy of the tree. It was not
+kept.
+
+*Status.* The project row regulation_mismatch holds the error over every load
+to 3 % with 30 samples at every corner, and stands in the pending list with
+these figures. The trim cannot correct it, because the error moves with load.
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 

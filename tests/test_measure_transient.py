@@ -136,3 +136,41 @@ def test_load_step_that_never_settles_keeps_undershoot(tmp_path):
     assert "settle_us" not in figures
     assert "not settled" in figures["missing"]
     assert figures["undershoot_mv"] == pytest.approx(250.0, rel=0.01)
+
+
+# wake-up: output rises after enable with tau 3 us, ready at 40 us, 0.2 uA in power-down
+
+def wake_table(path, ready_at=40e-6, ready_before=False, final=1.4):
+    tau, enable = 3e-6, transient.WAKE_EN
+    time = grid(100e-6, 20e-9)
+    vout = [0.0 if t < enable else final * (1 - math.exp(-(t - enable) / tau)) for t in time]
+    ready = [1.8 if (t >= enable + ready_at or (ready_before and t < 2e-6)) else 0.0 for t in time]
+    isup = [0.2e-6 if t < enable else 40e-6 for t in time]
+    write(path / "tran.dat", ["time", "v(vout)", "v(ready)", "isup"], [time, vout, ready, isup])
+
+
+def test_wakeup_known_answer(tmp_path):
+    wake_table(tmp_path)
+    figures = transient.wakeup(tmp_path)
+    expected = 3.0 * math.log(100)
+    assert figures["wake_us"] == pytest.approx(expected, abs=0.05)
+    assert figures["ready_us"] == pytest.approx(40.0, abs=0.05)
+    assert figures["ready_margin_us"] == pytest.approx(40.0 - expected, abs=0.1)
+    assert figures["iq_pd_ua"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_wakeup_ready_before_the_output_gives_a_negative_margin(tmp_path):
+    wake_table(tmp_path, ready_at=5e-6)
+    assert transient.wakeup(tmp_path)["ready_margin_us"] < 0
+
+
+def test_wakeup_ready_high_before_enable_fails(tmp_path):
+    wake_table(tmp_path, ready_before=True)
+    with pytest.raises(MeasureError, match="before enable"):
+        transient.wakeup(tmp_path)
+
+
+def test_wakeup_output_that_never_rises_fails(tmp_path):
+    wake_table(tmp_path, final=0.2)
+    with pytest.raises(MeasureError, match="never woke"):
+        transient.wakeup(tmp_path)

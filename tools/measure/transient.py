@@ -15,6 +15,9 @@ STEP_DOWN = 9e-6
 STEP_END = 16e-6
 EDGE = 1e-6
 
+# enable edge of the wake-up bench, shared with benches/wakeup.sp
+WAKE_EN = 10e-6
+
 # small-step bench timing, shared with benches/ringing.sp
 RING_STEP = 1e-6
 RING_END = 4e-6
@@ -132,7 +135,31 @@ def quiescent(folder):
     return {"iq_ua": mean(time, table["isup"], time[-1] - 10e-6, time[-1]) * 1e6}
 
 
-BENCHES = {"load_step": load_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
+def wakeup(folder):
+    """Enable to output within 1 %, enable to ready, and the supply current in power-down."""
+    table = read_table(folder / "tran.dat")
+    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
+    stop = time[-1]
+    final = mean(time, vout, stop - 5e-6, stop)
+    if final < 1.0:
+        raise MeasureError(f"the output ends at {final:.3f} V: it never woke")
+    high = max(ready)
+    if high < 1.0:
+        raise MeasureError("ready never rose")
+    if max(v for _, v in _window(time, ready, 0.0, WAKE_EN)) > 0.5 * high:
+        raise MeasureError("ready was high before enable")
+    wake = settle_time(time, vout, WAKE_EN, stop, 0.01, 5e-6)
+    ready_at = first_crossing(time, ready, 0.5 * high, WAKE_EN) - WAKE_EN
+    return {
+        "wake_us": wake * 1e6,
+        "ready_us": ready_at * 1e6,
+        "ready_margin_us": (ready_at - wake) * 1e6,
+        "wake_overshoot_pct": max(0.0, (max(vout) - final) / final * 100),
+        "iq_pd_ua": mean(time, table["isup"], WAKE_EN - 4e-6, WAKE_EN - 1e-6) * 1e6,
+    }
+
+
+BENCHES = {"wakeup": wakeup, "load_step": load_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
 
 
 def main(argv):
