@@ -9,7 +9,7 @@ FROZEN_PSRR      := --schematic --corner tt,ss_cold,ff_hot -j 4
 FROZEN_STABILITY := --schematic --corner tt,ss_cold,ff_hot --at iload=100u --at cload=0,3p,10p,30p,100p -j 4
 BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check wakeup trim
 
-.PHONY: all deps gmid typical test pytest signoff pending currents frozen clean
+.PHONY: all deps gmid typical test pytest signoff pending currents frozen plots clean
 
 all: test
 
@@ -70,4 +70,8 @@ clean:
 include layout/layout.mk
 include crossings.mk
 include logic/logic.mk flow/flow.mk
--include model.mk
+include model.mk
+
+# datasheet curves from single-bench runs at tt and the model's records
+plots: model-records layout-png flow-png
+	$(PYTHON) -m tools.plots

@@ -43,8 +43,8 @@ The table below lists the findings of the first review (DR) and the second (R2).
        both loops cross; smallest margin over every unity crossing.
      - ``tests/test_measure_loop.py``: a known two-pole loop through the
        bench's probe and measures, within 2 degrees of the hand value;
-       pickers fed unequal crossings in both orders. The planted fault with
-       Cc on the feedback side is not built yet (listed in pending).
+       pickers fed unequal crossings in both orders. The planted fault
+       ``cc_on_nodeb`` (Cc on the feedback side) fails ``phase_margin``.
    * - DR-3
      - nodea rides on vin if pc follows vin, and rejection falls to the
        loop alone.
@@ -98,23 +98,34 @@ The table below lists the findings of the first review (DR) and the second (R2).
    * - DR-11
      - Power-down leaves M13's gate floating.
      - serious
-     - Clamp the EA output to vss in power-down.
-     - Power-down stage, not built yet (pending ``power_down``).
+     - Clamp the EA output to vss in power-down (celer_clamp, with the
+       pass gate to vin); celer_bias clamps every bias gate to its rail and
+       start to vss, which holds the start-up branch off.
+     - ``wakeup`` bench at every corner, at 0 and 5 mA: project rows
+       ``wake_ready_margin``, ``wake_overshoot`` and ``iq_power_down``.
    * - DR-12
      - Wake-up not defined against a supply or a clock.
      - moderate
-     - Controller, clock input and drivers on vin.
-     - Power-down stage, not built yet (pending ``logic``).
+     - Controller, clock input and drivers on vin. Enable releases the
+       clamps at once; ready follows a count of 64 clock cycles, taken from
+       the slowest wake-up (33.95 us at ss_cold, no load) with 30 us of margin.
+     - ``logic`` bench (``logic_bench``, ``logic_reset``); ``wakeup`` bench
+       with the controller co-simulated in Icarus and the drivers of
+       celer_drive on vin.
    * - DR-13
      - Three trim bits have no middle code.
      - moderate
      - Eight segments, code 100 at the midpoint.
-     - Trim stage, not built yet (pending ``trim``).
+     - ``trim`` bench (project rows ``trim_step_min`` and ``trim_step_max``
+       at every corner); the logic bench checks the reset code 100; the
+       accuracy row runs at code 100.
    * - DR-14
      - A late reference leaves the output undefined.
      - minor
-     - Hold the regulator in power-down until vref is valid.
-     - Power-down stage, not built yet (pending ``power_down``).
+     - Hold the regulator in power-down until vref is valid: celer_ctrl's
+       ``vref_ok`` input holds ``pd`` high.
+     - ``logic`` bench (vref_ok late, vref_ok dropping). The analog run with
+       vref delayed past the supply ramp was not made.
    * - R2-1
      - The no-load budgets cannot give 50 degrees at both 0 and 100 pF at
        the plan's loop bandwidth.
@@ -134,7 +145,9 @@ The table below lists the findings of the first review (DR) and the second (R2).
        asynchronously on enable low and synchronise only their release;
        its bench must add a pulse shorter than a clock period and a
        stopped clock.
-     - Power-down stage, not built yet (pending ``logic``).
+     - ``logic`` bench: en pulses of 100 ns, 3 ns and 1 ns during a count,
+       and en pulses with the clock stopped low and high; planted fault
+       ``ready_not_cleared``.
 
 2. Loop bandwidth at no load
 ============================
@@ -172,7 +185,9 @@ The rows below record the status of each second-review case.
      - Fixed: ``phase_margin_mid_cload`` (3, 10 and 30 pF at every load and
        corner) is met with the drawn core.
    * - R2-3
-     - Not built yet: the rule is in the pending entry ``logic``.
+     - Fixed: celer_ctrl clears its count and ready asynchronously on
+       enable low, and the logic bench's short-pulse and stopped-clock
+       cases hold (``logic_bench``).
 
 
 3. Review of the amended budgets

@@ -132,29 +132,34 @@ of the target.
      - Margin at 100 pF, model (deg)
      - Margin at 100 pF, extracted (deg)
      - Noise, model (uV rms)
+     - Noise, extracted (uV rms)
    * - 0
      - 14.00
      - 13.31
      - 60.4
      - 58.4
      - 1486
+     - 1490
    * - 100 uA
      - 22.89
      - 22.41
      - 61.1
      - 57.9
      - 432
+     - 438
    * - 1 mA
      - 22.92
      - 22.63
      - 64.6
      - 64.8
      - 260
+     - 262
    * - 5 mA
      - 18.46
      - 18.10
      - 96.3
      - 99.9
+     - 257
      - 257
 
 The files written are the following.
@@ -172,7 +177,8 @@ The files written are the following.
      - model loop gain at DC and 100 kHz, unity crossing and margin, at 0, 3,
        10, 30 and 100 pF for every load
    * - noise.csv
-     - model output noise density for every load
+     - model output noise density for every load (each run's own noise.csv
+       beside it also holds the transistor density)
    * - summary.md
      - the figures at 100 kHz and the worst cases over load
 

@@ -6,9 +6,11 @@
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+from celer_core_png import render  # noqa: E402
+
 GDS = ROOT / "build/flow/results/sky130hd/celer_ctrl/base/6_final.gds"
 PNG = ROOT / "doc/images/celer_ctrl_layout.png"
 
@@ -32,27 +34,7 @@ def main():
     if not gds.is_file():
         sys.exit(f"{gds}: missing, run make flow first")
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
-    view.clear_layers()
-    for (layer, datatype), colour in COLOURS.items():
-        node = lay.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@1"
-        node.fill_color = node.frame_color = colour
-        node.dither_pattern = 0
-        view.insert_layer(view.end_layers(), node)
-    view.set_config("transparent", "true")
-    view.max_hier()
-    view.zoom_fit()
-
-    png.parent.mkdir(parents=True, exist_ok=True)
-    box = view.box()
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(str(png), WIDTH, height, 1, 1, 0, box, False)
-    print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+    render(gds, png, COLOURS, WIDTH, text=False)
 
 
 if __name__ == "__main__":

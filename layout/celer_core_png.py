@@ -27,13 +27,18 @@ WIDTH = 900   # pixels; the height follows the layout's shape
 def main():
     gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/celer_core.gds"
     png = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/images/celer_core_layout.png"
+    render(gds, png, COLOURS, WIDTH, text=True)
+
+
+def render(gds, png, colours, width, text):
+    """Draw the given layers of a GDS to a PNG whose height follows the layout."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if text else "false")
     view.load_layout(str(gds), True)
     view.clear_layers()
-    for (layer, datatype), colour in COLOURS.items():
+    for (layer, datatype), colour in colours.items():
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.fill_color = node.frame_color = colour
@@ -42,10 +47,11 @@ def main():
     view.set_config("transparent", "true")
     view.max_hier()
     view.zoom_fit()
+
     png.parent.mkdir(parents=True, exist_ok=True)
     box = view.box()
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(str(png), WIDTH, height, 1, 1, 0, box, False)
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(str(png), width, height, 1, 1, 0, box, False)
     print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
 
 

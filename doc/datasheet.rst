@@ -1,0 +1,478 @@
+.. ===========================================================================
+.. datasheet.rst: Celer-Rail capacitor-less LDO datasheet
+.. ===========================================================================
+
+==========================================
+Celer-Rail 1.4 V capacitor-less LDO
+==========================================
+
+1. Design
+=========
+
+Celer-Rail is a capacitor-less low-dropout regulator on SKY130 for the
+always-on domain of a low-power radio. It makes 1.4 V from a 1.65 to 1.95 V
+input for loads of 0 to 5 mA and 0 to 100 pF, over -40 to 85 C, from a 0.7 V
+reference supplied from outside.
+
+An NMOS gain stage sits between the error amplifier and the pass gate. M13
+sinks a current set by the amplifier, and the diode-connected Ma, tied to the
+input, turns it into the pass-gate voltage. Ma is five units of the pass
+device's ten, so MP carries twice Ma's current, and the pass gate rides on the
+input up to the gate-node pole. Supply ripple then barely moves MP's
+source-gate voltage, at light load as at full load, and the rejection rests on
+MP's output conductance and on the loop gain.
+
+The amplifier's bias follows the load. MT, a 1/80 copy of MP on the same gate,
+feeds its current through a cascode into the amplifier. A dead zone keeps the
+no-load bias fixed and slow, a gain of three raises the tail and the top
+sources together up to 100 uA of load, and series limits stop the rise between
+200 and 500 uA. The folded branches keep the same current at every load, so
+the tracking opens no positive loop through Cc.
+
+The regulator contains seven blocks, one SPICE file each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Subcircuit
+     - Content
+   * - Bias
+     - celer_bias
+     - Beta multiplier with a res_high_po resistor, ramp-independent start-up,
+       power-down clamps on every bias gate
+   * - Error amplifier
+     - celer_ea
+     - Folded cascode with an nfet_01v8_lvt pair, load-tracking bias
+   * - Gain stage
+     - celer_gain
+     - M13 (W 660 um, L 5 um) and the diode Ma
+   * - Core
+     - celer_core
+     - celer_ea, celer_gain and Cc (3.9 pF MIM); drawn
+   * - Pass device
+     - celer_pass
+     - MP (W 1200 um, L 0.18 um) and its copy MT
+   * - Divider
+     - celer_divider
+     - Two equal res_high_po units with an eight-segment trim string and a
+       transmission-gate selector
+   * - Clamps and drivers
+     - celer_clamp, celer_drive
+     - Amplifier output to vss and pass gate to vin in power-down; inverter
+       drivers on vin for the clamps and the selector
+
+The controller celer_ctrl (SystemVerilog) runs power-down, wake-up and trim.
+Its clock input and every switch driver run from vin, so the regulator can
+always be woken.
+
+2. Pins
+=======
+
+The regulator's ports are listed below in the order of the ``celer_rail``
+subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - supply
+     - Input, 1.65 to 1.95 V
+   * - vout
+     - output
+     - Regulated 1.4 V
+   * - vref
+     - input
+     - 0.7 V reference
+   * - vss
+     - supply
+     - Ground
+   * - pd
+     - input
+     - Power-down, active high, at vin levels (from celer_ctrl)
+   * - tap0 to tap7
+     - input
+     - One-hot trim select, at vin levels (from celer_ctrl); tap4 is code 100
+
+The controller's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Always-on clock, 1 MHz
+   * - rst_n
+     - input
+     - Asynchronous reset, active low; sets the trim code to 100
+   * - en
+     - input
+     - Enable
+   * - vref_ok
+     - input
+     - Reference declared valid by the system
+   * - trim_load, trim_code[2:0]
+     - input
+     - trim_code is taken at the next rising clock edge with trim_load high
+   * - pd
+     - output
+     - High unless en, vref_ok and rst_n are all high; combinational
+   * - ready
+     - output
+     - High 64 clock cycles after wake-up; cleared at once by pd
+   * - tap[7:0]
+     - output
+     - One-hot decode of the trim code
+
+3. Operating conditions
+=======================
+
+The regulator is specified over the conditions below. The corners used by
+every figure of this datasheet are tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C,
+resistors and capacitors high) and ff_hot (1.95 V, 85 C, both low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Input voltage
+     - 1.65 V
+     - 1.8 V
+     - 1.95 V
+   * - Load current
+     - 0
+     -
+     - 5 mA
+   * - Load capacitance
+     - 0
+     -
+     - 100 pF
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Reference
+     -
+     - 0.7 V
+     -
+   * - Controller clock
+     -
+     - 1 MHz
+     -
+
+4. Electrical characteristics
+=============================
+
+The table below gives each row of the specification as the worst over the
+three corners. The figures come from the whole sign-off run
+(``signoff run signoff/celer_rail.toml``) of ``.ci/run`` on a clean clone,
+with celer_core extracted from its layout and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner
+     - Status
+   * - Output error, 0 to 5 mA, 1.65 to 1.95 V
+     - at most 3 %
+     - 0.30 %
+     - ff_hot
+     - met
+   * - Output error at 1 mA with mismatch, 30 samples
+     - at most 3 %
+     - 1.90 %
+     - ss_cold
+     - met
+   * - Rejection at 100 kHz, 100 uA, 100 pF
+     - at least 30 dB
+     - 21.1 dB
+     - ss_cold
+     - missed
+   * - DC rejection at 100 uA
+     - at least 50 dB
+     - 67.6 dB
+     - ff_hot
+     - met
+   * - DC rejection at 5 mA
+     - at least 50 dB
+     - 60.2 dB
+     - ss_cold
+     - met
+   * - DC rejection spread
+     - at most 6 dB
+     - 19.8 dB
+     - ss_cold
+     - missed
+   * - Rejection at 1 MHz, 100 uA (stretch)
+     - at least 20 dB
+     - 8.2 dB
+     - ss_cold
+     - missed
+   * - Phase margin, 0 to 5 mA, 0 and 100 pF
+     - at least 50 deg
+     - 52.7 deg
+     - ff_hot
+     - met
+   * - Load-step undershoot, 100 uA to 5 mA, 100 pF
+     - at most 300 mV
+     - 1677 mV
+     - ss_cold
+     - missed
+   * - Load-step settling to 1 %
+     - at most 5 us
+     - 4.55 us
+     - ss_cold
+     - met
+   * - Dropout at 5 mA, ss, -40 and 85 C
+     - at most 220 mV
+     - 102 mV
+     - ss_cold, 85 C
+     - met
+   * - Start-up to 90 %, 10 us ramp
+     - at most 30 us
+     - 26.3 us
+     - ss_cold
+     - met
+   * - Start-up overshoot
+     - at most 5 %
+     - 1.6 %
+     - ff_hot
+     - met
+   * - Quiescent current, no load
+     - at most 40 uA
+     - 39.5 uA
+     - tt
+     - met
+   * - Quiescent current, no load (stretch)
+     - at most 25 uA
+     - 39.5 uA
+     - tt
+     - missed
+   * - Model against transistors, rejection at 100 kHz
+     - at most 3 dB
+     - 0.48 dB
+     - tt
+     - met
+
+The missed rows stand in the project's pending list with their best figures
+and recorded attempts (design notes, Sections 2 and 3). The loop trades
+rejection at 100 kHz against phase margin at about 3 to 4 degrees per dB at
+100 uA, and the undershoot is a slew of the amplifier output into M13's gate.
+
+5. Power-down and wake-up
+=========================
+
+In power-down celer_bias pulls nb, nc and pc to vss and pb to vin and holds
+the start-up branch off, celer_clamp pulls the amplifier output to vss and the
+pass gate to vin, and MT stops with MP. The output then falls to 0 V through
+the divider and the load. The controller holds the regulator in power-down
+until the system declares vref valid.
+
+Enable low sets the clamps at once. Enable high releases them at once,
+without the clock. The wake-up count and ``ready`` are cleared asynchronously
+by enable low, and only their release passes a two-flop synchroniser, so a
+pulse shorter than a clock period, or one while the clock is stopped, restarts
+the full count. ``ready`` rises 64 clock cycles after wake-up.
+
+The wake-up bench runs the whole regulator with celer_ctrl co-simulated in
+Icarus through ngspice's d_cosim, the drivers of celer_drive on vin, the
+supply up and a 1 MHz clock, and enables it at 10 us. The figures below come
+from ``signoff sim signoff/celer_rail.toml wakeup --corner tt,ss_cold,ff_hot
+--at iload=0,5m`` with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Output within 1 %
+     - ready
+     - Margin
+     - Overshoot
+     - Supply current in power-down
+   * - tt
+     - 0
+     - 21.1 us
+     - 63.5 us
+     - 42.4 us
+     - 0.72 %
+     - 0.17 uA
+   * - tt
+     - 5 mA
+     - 16.5 us
+     - 63.5 us
+     - 47.0 us
+     - 0 %
+     - 0.17 uA
+   * - ss_cold
+     - 0
+     - 34.0 us
+     - 63.5 us
+     - 29.6 us
+     - 0.16 %
+     - 0.11 uA
+   * - ss_cold
+     - 5 mA
+     - 24.8 us
+     - 63.5 us
+     - 38.7 us
+     - 0 %
+     - 0.11 uA
+   * - ff_hot
+     - 0
+     - 16.2 us
+     - 63.5 us
+     - 47.3 us
+     - 1.63 %
+     - 0.63 uA
+   * - ff_hot
+     - 5 mA
+     - 11.4 us
+     - 63.5 us
+     - 52.1 us
+     - 0 %
+     - 0.64 uA
+
+The count of 64 cycles is taken from the slowest wake-up, 34.0 us at ss_cold
+with no load, with 30 us of margin. Note that the supply current in
+power-down is measured with the load resistor already at 0 V, so it is the
+regulator's own leakage.
+
+6. Output trim
+==============
+
+The divider carries eight equal res_high_po segments between its two equal
+units, and a transmission gate connects fb to one of the lower eight of the
+nine nodes. Code 100 selects the midpoint, so it gives exactly the untrimmed
+ratio of one half. It is the controller's reset value, and the accuracy row is
+taken there. Each code moves the output by about 1 %, from +4.2 % at code 000
+to -2.9 % at code 111.
+
+The outputs at each code are listed below, at 1 mA, from ``signoff sim
+signoff/celer_rail.toml trim --corner tt`` (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Output
+   * - 000
+     - 1.4582 V
+   * - 001
+     - 1.4432 V
+   * - 010
+     - 1.4285 V
+   * - 011
+     - 1.4140 V
+   * - 100
+     - 1.3999 V
+   * - 101
+     - 1.3860 V
+   * - 110
+     - 1.3725 V
+   * - 111
+     - 1.3591 V
+
+The steps lie between 0.95 and 1.07 % at tt, 0.96 and 1.09 % at ss_cold and
+0.94 and 1.06 % at ff_hot, so the trim is monotonic at every corner (project
+rows ``trim_step_min`` and ``trim_step_max``).
+
+7. Controller
+=============
+
+celer_ctrl holds 12 flip-flops: the two-flop wake-up synchroniser, a six-bit
+wake-up count, ``ready`` and the three-bit trim register. Its self-checking
+testbench compares every output with an independent model after each
+stimulus, over power-up reset with the clock stopped and running, late and
+dropping vref_ok, enable pulses of 100 ns, 3 ns and 1 ns during a count,
+enable pulses with the clock stopped low and high, trim loads of every code
+and 400 random steps. At READY_COUNT 64 it made 228,760 checks with no
+mismatch and no unknown output after reset (``make logic``, RTL in Icarus).
+
+The controller goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd
+with the clock constrained at 10 MHz, ten times its nominal rate, and a 5 %
+derate. The figures below come from ``signoff sim signoff/celer_rail.toml flow
+--corner tt`` (routed, with the flow's own parasitics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow (ss, -40 C, 1.60 V)
+     - Fast (ff, -40 C, 1.95 V)
+   * - Worst setup slack
+     - 57.57 ns
+     - 59.14 ns
+   * - Worst hold slack
+     - 0.64 ns
+     - 0.15 ns
+   * - Routing, DRC and antenna violations
+     - 0
+     - 0
+
+8. Model
+========
+
+The Python model solves the regulator's small-signal equations at the output,
+the amplifier output and the pass gate, with parameters taken from block
+simulations at the same corner and load. At tt, 100 uA and 100 pF it gives
+22.89 dB of rejection at 100 kHz against 22.41 dB from the transistors with
+the core extracted (``signoff sim signoff/celer_rail.toml model --corner
+tt``). The model's records (rejection against frequency and load, loop gain
+over load and capacitance, output noise) are in the Celer-Rail model
+document.
+
+9. Curves
+=========
+
+The curves below are drawn by ``make plots`` from single-bench runs at tt with
+the core extracted, and from the model's records.
+
+.. image:: images/psrr.png
+
+.. image:: images/loop_gain.png
+
+.. image:: images/load_step.png
+
+.. image:: images/start_and_wake.png
+
+10. Layout
+==========
+
+The core (amplifier, gain stage and Cc) is drawn by a script with the input
+pair and the top-source pair in one common centroid with dummies. It is clean
+in Magic and KLayout DRC, matches its schematic in netgen and is extracted for
+capacitance only. The controller is placed and routed by the stock flow.
+
+.. image:: images/celer_core_layout.png
+
+.. image:: images/celer_ctrl_layout.png
+
+11. Notes
+=========
+
+The output at no load moves with mismatch far more than at 1 mA, because the
+no-load tail current of 0.48 uA makes a small gm1. In the last whole run
+21 of 30 samples at tt exceeded 3 % at no load, and the project row
+``regulation_mismatch`` stands in the pending list. The trim cannot correct
+it, since the error changes with load.
+
+A start-up with vref delayed past the supply ramp was not simulated. The
+controller holds the regulator in power-down until ``vref_ok``, which the
+logic bench checks.
+
+The amplifier's DC gain from vref to ``ea`` is 55.3 dB at ss_cold against
+the 66 dB that the design review asks for, and the DC rejection rows are met
+without it.

@@ -1,0 +1,202 @@
+# ============================================================================
+# blocks.py: block figures of the model from ngspice tables
+# ============================================================================
+"""Small-signal figures of the divider, pass device, amplifier and gain stage.
+
+Each figure is read from one block simulation at one spot frequency. Conductances
+and transconductances are read at LOW_HZ, capacitances at SPOT_HZ, and the Cc path
+at CC_HZ, where its nodea pole shows.
+"""
+
+import math
+from dataclasses import dataclass, fields
+
+from tools.measure.wrdata import MeasureError
+
+LOW_HZ = 100.0
+SPOT_HZ = 1e5
+CC_HZ = 1e6
+
+
+# ---------------------------------------------------------------------------
+# Table access
+# ---------------------------------------------------------------------------
+
+def at_frequency(table, name, frequency):
+    """The value of one vector at a frequency the sweep holds exactly (within 0.1 %)."""
+    scale = table.get("frequency")
+    if scale is None or name not in table:
+        raise MeasureError(f"the table lacks frequency or {name}")
+    for index, value in enumerate(scale):
+        if abs(value - frequency) <= 1e-3 * frequency:
+            return table[name][index]
+    raise MeasureError(f"{frequency:g} Hz is not a point of the sweep of {name}")
+
+
+def single(table, name):
+    """The one value of an operating-point table."""
+    if name not in table or len(table[name]) != 1:
+        raise MeasureError(f"the operating point lacks {name}")
+    return table[name][0]
+
+
+def crossing(scale, values, target):
+    """Scale value where a monotonic vector passes target, interpolated linearly."""
+    if len(scale) != len(values) or len(scale) < 2:
+        raise MeasureError("a sweep needs at least two points")
+    for index in range(len(values) - 1):
+        low, high = values[index], values[index + 1]
+        if (low - target) * (high - target) <= 0 and low != high:
+            share = (target - low) / (high - low)
+            return scale[index] + share * (scale[index + 1] - scale[index])
+    raise MeasureError(f"the sweep never reaches {target:.6g} ({min(values):.6g} to {max(values):.6g})")
+
+
+def omega(frequency):
+    return 2 * math.pi * frequency
+
+
+def positive(name, value):
+    """A figure whose sign the circuit fixes; the other sign means a broken run."""
+    if not value > 0 or not math.isfinite(value):
+        raise MeasureError(f"{name} = {value:.4g} where a positive value was expected")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Divider:
+    beta: float
+    resistance: float
+
+
+def divider(tables):
+    op = tables["divider_op"]
+    return Divider(beta=positive("beta", single(op, "ratio")),
+                   resistance=positive("divider resistance", single(op, "resistance")))
+
+
+# ---------------------------------------------------------------------------
+# Pass device and its copy
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Pass:
+    gate_voltage: float
+    mp_current: float
+    mt_current: float
+    gm_p: float
+    g_ds: float
+    gm_t: float
+    c_gate: float
+    c_gs: float
+    c_gd: float
+    c_dg: float
+    c_db: float
+
+
+def pass_gate_voltage(sweep, current):
+    """Gate voltage at which MP carries current, from the DC sweep."""
+    table = sweep["pass_dc"]
+    scale = next(iter(table))
+    return crossing(table[scale], table["mp_current"], current)
+
+
+def pass_device(tables, gate_voltage):
+    """MP and MT figures; c_gd is the drain current per gate voltage, c_dg the gate current
+    per drain voltage, and c_db the drain current per supply voltage. These are BSIM
+    transcapacitances, so c_gd and c_dg differ and c_db may come out negative at high load.
+    """
+    op, gate, out, supply = (tables[name] for name in ("pass_op", "pass_gate", "pass_out", "pass_in"))
+    w = omega(SPOT_HZ)
+    return Pass(
+        gate_voltage=gate_voltage,
+        mp_current=positive("MP current", single(op, "mp_current")),
+        mt_current=positive("MT current", single(op, "mt_current")),
+        gm_p=positive("gm_p", -at_frequency(gate, "out_current", LOW_HZ).real),
+        g_ds=positive("g_ds", -at_frequency(out, "out_current", LOW_HZ).real),
+        gm_t=positive("gm_t", -at_frequency(gate, "track_current", LOW_HZ).real),
+        c_gate=positive("MP gate capacitance", -at_frequency(gate, "gate_current", SPOT_HZ).imag / w),
+        c_gs=positive("MP gate-source capacitance", at_frequency(supply, "gate_current", SPOT_HZ).imag / w),
+        c_gd=positive("MP gate-drain capacitance", at_frequency(gate, "out_current", SPOT_HZ).imag / w),
+        c_dg=positive("MP drain-gate capacitance", at_frequency(out, "gate_current", SPOT_HZ).imag / w),
+        c_db=at_frequency(supply, "out_current", SPOT_HZ).imag / w,
+    )
+
+
+# ---------------------------------------------------------------------------
+# Amplifier, gain stage and Cc
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Core:
+    ea_voltage: float
+    offset_current: float
+    supply_current: float
+    gm1: float
+    g_ea: float
+    c1: float
+    gm2: float
+    gm_a: float
+    c_gate: float
+    c_gate_vin: float
+    cc: float
+    nodea_pole: float
+    c_out: float
+    g_ea_vin: float
+    c_ea_vin: float
+    track_gain: float
+
+
+def core_ea_voltage(sweep, gate_voltage):
+    """Amplifier output at which the gain stage sets the pass gate to gate_voltage."""
+    table = sweep["core_dc"]
+    scale = next(iter(table))
+    return crossing(table[scale], table["gate_voltage"], gate_voltage)
+
+
+def core(tables, ea_voltage):
+    op = tables["core_op"]
+    feedback, out, ea, supply, track, gate = (
+        tables[name] for name in ("core_fb", "core_out", "core_ea", "core_in", "core_track", "core_gate"))
+    w = omega(SPOT_HZ)
+
+    # gate node alone: the diode Ma and M13's output conductance against its capacitance
+    gate_admittance = 1 / at_frequency(gate, "gate_voltage", SPOT_HZ)
+    gm_a = positive("gm_a", (1 / at_frequency(gate, "gate_voltage", LOW_HZ)).real)
+    c_gate = positive("core gate capacitance", gate_admittance.imag / w)
+    gm2 = positive("gm2", -(at_frequency(ea, "gate_voltage", LOW_HZ) * gm_a).real)
+    follow = at_frequency(supply, "gate_voltage", SPOT_HZ) * complex(gm_a, w * c_gate)
+
+    # Cc path: i_ea/v_out = -s*Cc*p/(s + p), so 1/y = -1/(s*Cc) - 1/(Cc*p)
+    w_cc = omega(CC_HZ)
+    inverse = 1 / at_frequency(out, "ea_current", CC_HZ)
+    cc = positive("Cc", 1 / (w_cc * inverse.imag))
+    nodea_pole = positive("nodea pole", -1 / (cc * inverse.real))
+
+    return Core(
+        ea_voltage=ea_voltage,
+        offset_current=single(op, "ea_current"),
+        supply_current=positive("core supply current", single(op, "supply_current")),
+        gm1=positive("gm1", -at_frequency(feedback, "ea_current", LOW_HZ).real),
+        g_ea=positive("g_ea", -at_frequency(ea, "ea_current", LOW_HZ).real),
+        c1=positive("C1", -at_frequency(ea, "ea_current", SPOT_HZ).imag / w),
+        gm2=gm2,
+        gm_a=gm_a,
+        c_gate=c_gate,
+        c_gate_vin=positive("gate-vin capacitance", follow.imag / w),
+        cc=cc,
+        nodea_pole=nodea_pole,
+        c_out=positive("core output capacitance", -at_frequency(out, "out_current", SPOT_HZ).imag / w),
+        g_ea_vin=at_frequency(supply, "ea_current", LOW_HZ).real,
+        c_ea_vin=at_frequency(supply, "ea_current", SPOT_HZ).imag / w,
+        track_gain=at_frequency(track, "ea_current", LOW_HZ).real,
+    )
+
+
+def describe(block):
+    """name = value lines of one block's figures."""
+    return [(field.name, getattr(block, field.name)) for field in fields(block)]

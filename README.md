@@ -12,9 +12,12 @@ The amplifier's bias follows the load. A copy MT of the pass device carries
 1/80 of its current into the amplifier, where a dead zone, a gain of three
 and a limit turn it into tail and top-source current, so the loop is slow and
 stable at no load and faster at 100 uA. The core (amplifier, gain stage and
-Cc) is drawn by a script and simulated from its extraction. The model, the
-power-down and trim logic and the datasheet are not built yet (see
-`signoff/pending`).
+Cc) is drawn by a script and simulated from its extraction. A power-down
+with a defined wake-up and a 3-bit output trim are run by the controller
+`celer_ctrl` (SystemVerilog), which goes through the kit's stock OpenROAD flow
+and is co-simulated in ngspice during the wake-up bench. A Python model of the
+loop is compared with the transistors. The Celer-Rail datasheet
+(`doc/datasheet.rst`) describes the product and its figures.
 
 ## 1. Block diagram
 
@@ -36,17 +39,23 @@ their ports in the order of the `.subckt` line.
 
 | Block | Subcircuit | Ports |
 |---|---|---|
-| Bias | `celer_bias` | vin vss nb pb pc nc |
+| Bias | `celer_bias` | vin vss nb pb pc nc pd pdb |
 | Error amplifier | `celer_ea` | vin vss inp inn out nodea nb pc nc track |
 | Gain stage | `celer_gain` | vin vss in gate |
-| Core | `celer_core` | vin vss vref fb vout gate track nb pc nc |
+| Core | `celer_core` | vin vss vref fb vout gate track nb pc nc ea |
 | Pass device | `celer_pass` | vin gate vout track |
-| Divider | `celer_divider` | vout fb vss |
-| Regulator | `celer_rail` | vin vout vref vss |
+| Divider | `celer_divider` | vout fb vss vin s0 to s7 sb0 to sb7 |
+| Power-down clamps | `celer_clamp` | vin vss pd pdb ea gate |
+| Switch drivers | `celer_drive` | vin vss pd_in tap0 to tap7 pd pdb s0 to s7 sb0 to sb7 |
+| Regulator | `celer_rail` | vin vout vref vss pd tap0 to tap7 |
+| Controller | `celer_ctrl` (`logic/`) | clk rst_n en vref_ok trim_load trim_code[2:0] pd ready tap[7:0] |
 
 No core device uses pb, because the top sources take their gate from their
 own diode, which carries the base and the tracked current alike. pb stays a
-port of the bias.
+port of the bias. The amplifier output `ea` is a port of the core so that its
+power-down clamp sits outside the drawn block, in `celer_clamp`; the
+architecture places it in the amplifier. The benches tie `pd` to vss and
+select code 100 (tap4 at vin).
 
 ## 2. Results
 
