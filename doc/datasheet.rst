@@ -176,6 +176,9 @@ The table below gives each row of the specification as the worst over the
 three corners. The figures come from the whole sign-off run
 (``signoff run signoff/celer_rail.toml``) of ``.ci/run`` on a clean clone,
 with celer_core extracted from its layout and the other blocks as schematics.
+The phase margin is the smallest over every unity crossing at 0, 100 uA,
+1 mA and 5 mA with 0 and 100 pF. The same run holds 52.1 degrees at 3, 10 and
+30 pF (ff_hot, 100 uA, 3 pF).
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +195,7 @@ with celer_core extracted from its layout and the other blocks as schematics.
      - met
    * - Output error at 1 mA with mismatch, 30 samples
      - at most 3 %
-     - 1.90 %
+     - 2.01 %
      - ss_cold
      - met
    * - Rejection at 100 kHz, 100 uA, 100 pF
@@ -202,7 +205,7 @@ with celer_core extracted from its layout and the other blocks as schematics.
      - missed
    * - DC rejection at 100 uA
      - at least 50 dB
-     - 67.6 dB
+     - 67.5 dB
      - ff_hot
      - met
    * - DC rejection at 5 mA
@@ -212,27 +215,27 @@ with celer_core extracted from its layout and the other blocks as schematics.
      - met
    * - DC rejection spread
      - at most 6 dB
-     - 19.8 dB
+     - 19.2 dB
      - ss_cold
      - missed
    * - Rejection at 1 MHz, 100 uA (stretch)
      - at least 20 dB
-     - 8.2 dB
+     - 8.1 dB
      - ss_cold
      - missed
    * - Phase margin, 0 to 5 mA, 0 and 100 pF
      - at least 50 deg
-     - 52.7 deg
+     - 52.3 deg
      - ff_hot
      - met
    * - Load-step undershoot, 100 uA to 5 mA, 100 pF
      - at most 300 mV
-     - 1677 mV
+     - 1690 mV
      - ss_cold
      - missed
    * - Load-step settling to 1 %
      - at most 5 us
-     - 4.55 us
+     - 4.51 us
      - ss_cold
      - met
    * - Dropout at 5 mA, ss, -40 and 85 C
@@ -252,12 +255,12 @@ with celer_core extracted from its layout and the other blocks as schematics.
      - met
    * - Quiescent current, no load
      - at most 40 uA
-     - 39.5 uA
+     - 38.6 uA
      - tt
      - met
    * - Quiescent current, no load (stretch)
      - at most 25 uA
-     - 39.5 uA
+     - 38.6 uA
      - tt
      - missed
    * - Model against transistors, rejection at 100 kHz
@@ -289,8 +292,7 @@ the full count. ``ready`` rises 64 clock cycles after wake-up.
 The wake-up bench runs the whole regulator with celer_ctrl co-simulated in
 Icarus through ngspice's d_cosim, the drivers of celer_drive on vin, the
 supply up and a 1 MHz clock, and enables it at 10 us. The figures below come
-from ``signoff sim signoff/celer_rail.toml wakeup --corner tt,ss_cold,ff_hot
---at iload=0,5m`` with the core extracted.
+from the same clean-clone sign-off run as Section 4, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +327,7 @@ from ``signoff sim signoff/celer_rail.toml wakeup --corner tt,ss_cold,ff_hot
      - 0.11 uA
    * - ss_cold
      - 5 mA
-     - 24.8 us
+     - 24.9 us
      - 63.5 us
      - 38.7 us
      - 0 %
@@ -403,23 +405,21 @@ mismatch and no unknown output after reset (``make logic``, RTL in Icarus).
 
 The controller goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd
 with the clock constrained at 10 MHz, ten times its nominal rate, and a 5 %
-derate. The figures below come from ``signoff sim signoff/celer_rail.toml flow
---corner tt`` (routed, with the flow's own parasitics).
+derate, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners. The figures below come from the clean-clone sign-off run of
+Section 4 (routed, with the flow's own parasitics), as the worst over both
+corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Slow (ss, -40 C, 1.60 V)
-     - Fast (ff, -40 C, 1.95 V)
+     - Value
    * - Worst setup slack
-     - 57.57 ns
-     - 59.14 ns
+     - 57.59 ns
    * - Worst hold slack
-     - 0.64 ns
-     - 0.15 ns
+     - 0.156 ns
    * - Routing, DRC and antenna violations
-     - 0
      - 0
 
 8. Model
@@ -429,10 +429,13 @@ The Python model solves the regulator's small-signal equations at the output,
 the amplifier output and the pass gate, with parameters taken from block
 simulations at the same corner and load. At tt, 100 uA and 100 pF it gives
 22.89 dB of rejection at 100 kHz against 22.41 dB from the transistors with
-the core extracted (``signoff sim signoff/celer_rail.toml model --corner
-tt``). The model's records (rejection against frequency and load, loop gain
+the core extracted, a difference of 0.48 dB (``model_agreement`` in the
+clean-clone run of Section 4). The model's records (rejection against frequency and load, loop gain
 over load and capacitance, output noise) are in the Celer-Rail model
-document.
+document. The model's loop agrees with the stability bench at 100 pF (24.8 dB
+at 100 kHz and 0.86 MHz against 24.6 dB and 0.84 MHz at 100 uA), but at 0 pF
+it gives 46 degrees at 7.2 MHz against the bench's 64 degrees at 9.1 MHz, so
+margins at small load capacitors are taken from the transistors only.
 
 9. Curves
 =========
@@ -464,9 +467,10 @@ capacitance only. The controller is placed and routed by the stock flow.
 =========
 
 The output at no load moves with mismatch far more than at 1 mA, because the
-no-load tail current of 0.48 uA makes a small gm1. In the last whole run
-21 of 30 samples at tt exceeded 3 % at no load, and the project row
-``regulation_mismatch`` stands in the pending list. The trim cannot correct
+no-load tail current of 0.48 uA makes a small gm1. In the clean-clone run
+47 of the 90 samples over the three corners exceeded 3 % at some load, with
+36.4 % at worst (ss_cold), and the project row ``regulation_mismatch`` stands
+in the pending list. The trim cannot correct
 it, since the error changes with load.
 
 A start-up with vref delayed past the supply ramp was not simulated. The

@@ -59,49 +59,67 @@ select code 100 (tap4 at vin).
 
 ## 2. Results
 
-The table below gives each row of the specification that has a bench, as the
-worst over the corners named. Every figure comes from the whole sign-off run
-`signoff run signoff/celer_rail.toml` (the run that `make test` makes), with
-celer_core extracted from its layout and the other blocks as schematics.
+The table below gives each row of the specification as the worst over the
+corners named. Every figure comes from the whole sign-off run
+`signoff run signoff/celer_rail.toml` made by `.ci/run` on a clean clone,
+with celer_core extracted from its layout and the other blocks as schematics.
 Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Level | Status |
 |---|---|---|---|---|---|
 | Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.14 % | tt | extracted core | met |
-| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.30 % | ff_hot | extracted core | met |
-| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 1.90 % | ss_cold | extracted core | met |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.32 % | ff_hot | extracted core | met |
+| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 2.01 % | ss_cold | extracted core | met |
 | Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 21.1 dB | ss_cold | extracted core | open |
-| DC rejection at 100 uA | at least 50 dB | 67.6 dB | ff_hot | extracted core | met |
+| DC rejection at 100 uA | at least 50 dB | 67.5 dB | ff_hot | extracted core | met |
 | DC rejection at 5 mA | at least 50 dB | 60.2 dB | ss_cold | extracted core | met |
-| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 19.8 dB | ss_cold | extracted core | open |
-| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 8.2 dB | ss_cold | extracted core | missed |
-| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 52.7 deg | ff_hot | extracted core | met |
-| Load-step undershoot, 100 pF | at most 300 mV | 1677 mV | ss_cold | extracted core | open |
-| Load-step settling to 1 % | at most 5 us | 4.55 us | ss_cold | extracted core | met |
+| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 19.2 dB | ss_cold | extracted core | open |
+| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 8.1 dB | ss_cold | extracted core | missed |
+| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 52.3 deg | ff_hot | extracted core | met |
+| Load-step undershoot, 100 pF | at most 300 mV | 1690 mV | ss_cold | extracted core | open |
+| Load-step settling to 1 % | at most 5 us | 4.51 us | ss_cold | extracted core | met |
 | Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 102 mV | ss_cold, 85 C | extracted core | met |
 | Start-up to 90 %, 10 us ramp | at most 30 us | 26.3 us | ss_cold | extracted core | met |
-| Start-up overshoot | at most 5 % | 1.59 % | ff_hot | extracted core | met |
+| Start-up overshoot | at most 5 % | 1.63 % | ff_hot | extracted core | met |
 | Bias start-up to 90 %, 10 us ramp | at most 30 us | 11.2 us | ss_cold | extracted core | met |
-| Quiescent current, no load | at most 40 uA | 39.5 uA | tt | extracted core | met |
-| Quiescent current, no load (stretch) | at most 25 uA | 39.5 uA | tt | extracted core | missed |
+| Quiescent current, no load | at most 40 uA | 38.6 uA | tt | extracted core | met |
+| Quiescent current, no load (stretch) | at most 25 uA | 38.6 uA | tt | extracted core | missed |
+| Model against transistors, rejection at 100 kHz, 100 uA | at most 3 dB | 0.48 dB | tt | model against extracted core | met |
+| Logic bench failures | 0 | 0 | none | RTL | met |
+| Unknown outputs after reset | 0 | 0 | none | RTL | met |
+| Setup slack, slow and fast, 5 % derate | at least 0 | 57.6 ns | flow corners | routed | met |
+| Hold slack, slow and fast, 5 % derate | at least 0 | 0.156 ns | flow corners | routed | met |
+| Routing, DRC and antenna violations | 0 | 0 | none | routed | met |
 
 The project's own rows are listed below, from the same run.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| `phase_margin_mid_cload`: 3, 10 and 30 pF at every load | at least 50 deg | 52.3 deg (ff_hot, 100 uA, 3 pF) | met |
-| `phase_margin_knees`: 20, 40, 200 and 400 uA at 0 and 100 pF | at least 50 deg | 55.3 deg (ff_hot, 200 uA, 100 pF) | met |
+| `phase_margin_mid_cload`: 3, 10 and 30 pF at every load | at least 50 deg | 52.1 deg (ff_hot, 100 uA, 3 pF) | met |
+| `phase_margin_knees`: 20, 40, 200 and 400 uA at 0 and 100 pF | at least 50 deg | 55.0 deg (ff_hot, 200 uA, 100 pF) | met |
 | `ringing_0pf`: 20 uA step at 0 pF, tt | at most 0.1 | 0.026 (no load) | met |
-| `bias_start`: celer_bias alone, 1 ms ramp and live supply | at most 30 us | 0.07 us (ss_cold, live supply) | met |
-| `op_agreement`: DC solution against a start from a dead supply, 0, 1 and 5 mA | at most 1 mV | 0.00001 mV | met |
-| `op_agreement_mismatch`: as above at 5 mA, 30 samples | at most 1 mV | 0.0000012 mV (tt) | met |
+| `bias_start`: celer_bias alone, 1 ms ramp and live supply | at most 30 us | 0.066 us (ss_cold, live supply) | met |
+| `op_agreement`: DC solution against a start from a dead supply, 0, 1 and 5 mA | at most 1 mV | 0.00002 mV | met |
+| `op_agreement_mismatch`: as above at 5 mA, 30 samples | at most 1 mV | 0.00012 mV | met |
+| `regulation_mismatch`: output error at 0, 1 and 5 mA with mismatch | at most 3 % | 36.4 % (ss_cold, no load, 47 of 90 samples outside) | open |
+| `wake_ready_margin`: ready after the output is within 1 %, 0 and 5 mA | at least 10 us | 29.6 us (ss_cold, no load) | met |
+| `wake_overshoot`: output overshoot on wake-up | at most 5 % | 1.63 % (ff_hot, no load) | met |
+| `iq_power_down`: supply current in power-down | at most 1 uA | 0.63 uA (ff_hot) | met |
+| `trim_step_min`, `trim_step_max`: step between adjacent trim codes, 1 mA | 0.5 to 1.5 % | 0.94 to 1.09 % | met |
 
 The drawn core has its own configuration, `signoff/celer_core.toml`. Its
 run (`signoff run signoff/celer_core.toml`) finds no Magic or KLayout DRC
-error, an LVS match in netgen and an area of 19,746 um2, and catches the
+error, an LVS match in netgen and an area of 21,183 um2, and catches the
 planted layout fault. Its one row, the amplifier's DC gain from vref to `ea`
 at ss_cold, reads 55.3 dB (extracted) against the 66 dB that the design
 review's finding DR-5 asks for, and stands in the pending list.
+
+The same run plants three faults in copies of the tree, and each is caught:
+Cc on the feedback-side folded node (`cc_on_nodeb`, fails `phase_margin`),
+Ma at twice MP's length (`ma_length`, fails `psrr_dc_100u`, 43.0 dB at ff_hot
+in a run of the patched tree, and moves the model's DC rejection from 69.7 to
+43.9 dB there) and `ready` no longer cleared by enable low
+(`ready_not_cleared`, fails `logic_bench`).
 
 The Celer-Rail design notes give the causes of the open rows and the
 recorded attempts on them, and the Celer-Rail design review findings list
@@ -125,6 +143,16 @@ These make targets cover the work:
   corner (schematic only, because it reads device currents by name).
 - `make frozen` runs psrr and stability at 100 uA with the tracking feeds
   frozen, beside the same runs with them live.
+- `make logic` runs the controller's self-checking testbench and reset test
+  in Icarus, `make cosim` builds the controller for ngspice's d_cosim
+  (`build/logic/celer_ctrl_cosim.vvp`, which the wake-up bench loads), and
+  `make logic-fault` shows the planted logic fault caught.
+- `make flow` takes the controller through the kit's stock OpenROAD flow
+  into `build/flow`, and `make flow-png` renders its layout.
+- `make model-records` runs the model bench at 0, 100 uA, 1 mA and 5 mA and
+  writes its tables to `build/model/tables` (Celer-Rail model document).
+- `make plots` redraws the datasheet's curves in `doc/images/` from
+  single-bench runs at tt and the model's records.
 - `make crossings` runs each block's shortest bench at the crossing corners
   (slow and cold, fast and hot at 1.65 V, passives opposite the
   transistors). It is kept out of CI, and its results are recorded in the
@@ -142,7 +170,7 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 ## 4. Run time
 
 On the 8-core machine that CI uses, `.ci/run` on a fresh clone with an empty
-HOME took 21 min 7 s in all (156 min of processor time), most of it the
+HOME took 24 min 29 s in all (174 min of processor time), most of it the
 regulation and operating-point runs on the extracted core, whose DC sweeps
 are five times slower than on the schematic (design notes, note 1.13). The
 budget is 30 minutes for CI.
@@ -152,11 +180,16 @@ budget is 30 minutes for CI.
 | Folder | Content |
 |---|---|
 | `circuits/` | the blocks, hand-written SPICE |
-| `benches/` | one ngspice deck a bench, and the run patch of `make frozen` |
+| `benches/` | one ngspice deck a bench, the model's block decks in `benches/model/`, and the run patch of `make frozen` |
 | `layout/` | the layout script of celer_core and its PNG renderer |
 | `tools/gmid/` | gm/ID sweep, extraction and lookup, with the committed tables |
 | `tools/measure/` | figures of the benches: loop gain by double injection, transients, bias start-up, operating-point check |
 | `tools/crossings/` | the crossing corners and their driver |
+| `tools/model/` | the Python model, its block runs and its command bench |
+| `tools/logic/` | the controller's testbench driver and co-simulation check |
+| `tools/plots/` | the datasheet's curves |
+| `logic/` | celer_ctrl (SystemVerilog), its testbench and d_cosim wrapper |
+| `flow/` | the controller's OpenROAD configuration, constraints and driver |
 | `tests/` | unit tests; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review findings, design notes and the layout image |
+| `doc/` | datasheet, model document, design review findings, design notes and images |
