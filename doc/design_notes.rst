@@ -234,11 +234,37 @@ the input and 3 % at the output. At 1 mA the tail is 3.2 uA and the same
 mismatch costs about a sixth as much. The slow no-load loop that the margin
 rows need and the no-load accuracy pull the tail in opposite directions.
 
-*Attempt.* The mirror's lower devices at four times the area (W 9 um, L 2 um,
-same W/L) narrowed the no-load spread at tt to 1.341 to 1.480 V (sigma 2.7 %
-against 5.2 %), but phase_margin_mid_cload fell to 47.2 degrees at ff_hot
-(100 uA, 3 pF) from the mirror pole, in a scratch copy of the tree. It was not
-kept.
+*Attempts.* Three changes were tried in scratch copies of the tree. The
+spread below is that of a start from a dead supply at no load, 30 samples at
+tt (``op_check --at iload=0 --samples 30``), against 1.283 to 1.784 V (sigma
+109 mV) for the circuit as it stands, schematic, and the margin is the
+stability bench's at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - No-load output, 30 samples
+     - Worst margin
+     - Level
+   * - 1: mirror's lower devices at four times the area (W 9 um, L 2 um)
+     - 1.341 to 1.480 V, sigma 38 mV
+     - 47.2 deg (ff_hot, 100 uA, 3 pF)
+     - extracted core
+   * - 2: tail base of two nb units (0.96 uA at tt)
+     - 1.329 to 1.479 V, sigma 41 mV
+     - 37.8 deg (ff_hot, no load, 100 pF)
+     - schematic
+   * - 3: attempts 1 and 2 together
+     - 1.368 to 1.439 V, sigma 21 mV
+     - 37.6 deg (ff_hot, no load, 100 pF)
+     - schematic
+
+Attempt 3 holds the no-load output within 2.7 % at tt, but the doubled no-load
+gm1 brings 0.5*gm1/Cc up to the no-load output-stage pole with 100 pF, and the
+margin falls 15 degrees below its limit. None was kept. The no-load accuracy
+and the no-load margin at 100 pF are bound together through gm1, as the
+rejection and the margin are at 100 uA.
 
 *Status.* The project row regulation_mismatch holds the error over every load
 to 3 % with 30 samples at every corner, and stands in the pending list with
