@@ -270,6 +270,39 @@ rejection and the margin are at 100 uA.
 to 3 % with 30 samples at every corner, and stands in the pending list with
 these figures. The trim cannot correct it, because the error moves with load.
 
+1.15 Amplifier DC gain short of the review's 66 dB
+--------------------------------------------------
+
+The core's own row holds the amplifier's DC gain from vref to ``ea`` to the
+66 dB that the design review sets at ss_cold. It reads 55.3 dB with the core
+extracted (clean-clone sign-off run) and 55.3 dB on the schematic
+(``signoff sim signoff/celer_core.toml core_gain --corner ss_cold
+--schematic``). The DC rejection rows that the figure was meant to protect are
+met without it (60.2 dB at 5 mA, ss_cold).
+
+*Cause.* The output resistance at ``ea`` is set by the short pfet cascode
+(L 0.35 um, kept short for a fast nodea) and the nfet cascode of the mirror
+(L 1 um), and gm1 at 100 uA of load is that of a 1.5 uA tail.
+
+*Attempts.* Each was run on a scratch copy with the same bench, schematic, and
+the best was taken through the stability bench at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - DC gain at ss_cold
+   * - 1: folded cascodes at L 1 um, W 16 um
+     - 56.5 dB
+   * - 2: mirror cascodes at L 2 um, W 8 um
+     - 59.4 dB
+   * - 3: both
+     - 61.3 dB, with phase_margin at 44.3 deg (ff_hot, 100 uA, 0 pF) and
+       phase_margin_mid_cload at 46.0 deg (tt, 100 uA, 3 pF)
+
+The slower nodea and mirror cost the margin before the gain reaches 66 dB, so
+none was kept, and the row stays in the pending list with these figures.
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 
