@@ -98,11 +98,16 @@ class Pass:
     c_db: float
 
 
+def swept_input(sweep, name, column, target):
+    """Swept input of a DC sweep at which column reaches target."""
+    table = sweep[name]
+    scale = next(iter(table))
+    return crossing(table[scale], table[column], target)
+
+
 def pass_gate_voltage(sweep, current):
     """Gate voltage at which MP carries current, from the DC sweep."""
-    table = sweep["pass_dc"]
-    scale = next(iter(table))
-    return crossing(table[scale], table["mp_current"], current)
+    return swept_input(sweep, "pass_dc", "mp_current", current)
 
 
 def pass_device(tables, gate_voltage):
@@ -153,9 +158,7 @@ class Core:
 
 def core_ea_voltage(sweep, gate_voltage):
     """Amplifier output at which the gain stage sets the pass gate to gate_voltage."""
-    table = sweep["core_dc"]
-    scale = next(iter(table))
-    return crossing(table[scale], table["gate_voltage"], gate_voltage)
+    return swept_input(sweep, "core_dc", "gate_voltage", gate_voltage)
 
 
 def core(tables, ea_voltage):
