@@ -473,9 +473,13 @@ no-load tail current of 0.48 uA makes a small gm1. In the clean-clone run
 in the pending list. The trim cannot correct
 it, since the error changes with load.
 
-A start-up with vref delayed past the supply ramp was not simulated. The
-controller holds the regulator in power-down until ``vref_ok``, which the
-logic bench checks.
+A late reference was simulated once, outside the sign-off, in a scratch copy
+of the wake-up bench: the supply ramps over 10 us with enable already high,
+vref rises at 30 us and vref_ok at 35 us. Until vref_ok the output stays below
+1 mV at tt and ss_cold and below 9 mV at ff_hot, with no load, and it then
+wakes to 1.402, 1.401 and 1.405 V (tt, ss_cold, ff_hot) with ``ready`` high by
+119 us (extracted core). The logic bench checks that ``pd`` stays high until
+vref_ok.
 
 The amplifier's DC gain from vref to ``ea`` is 55.3 dB at ss_cold against
 the 66 dB that the design review asks for, and the DC rejection rows are met

@@ -124,8 +124,10 @@ The table below lists the findings of the first review (DR) and the second (R2).
      - minor
      - Hold the regulator in power-down until vref is valid: celer_ctrl's
        ``vref_ok`` input holds ``pd`` high.
-     - ``logic`` bench (vref_ok late, vref_ok dropping). The analog run with
-       vref delayed past the supply ramp was not made.
+     - ``logic`` bench (vref_ok late, vref_ok dropping); one run of a
+       scratch copy of the wake-up bench with vref at 30 us and vref_ok at
+       35 us after a 10 us supply ramp, recorded in the datasheet's notes
+       (output below 9 mV until vref_ok at every corner). It is not a row.
    * - R2-1
      - The no-load budgets cannot give 50 degrees at both 0 and 100 pF at
        the plan's loop bandwidth.
