@@ -389,7 +389,8 @@ signoff/celer_rail.toml trim --corner tt`` (extracted core).
 
 The steps lie between 0.95 and 1.07 % at tt, 0.96 and 1.09 % at ss_cold and
 0.94 and 1.06 % at ff_hot, so the trim is monotonic at every corner (project
-rows ``trim_step_min`` and ``trim_step_max``).
+rows ``trim_step_min`` and ``trim_step_max`` in the clean-clone run of
+Section 4, which gives the same outputs at tt, extracted core).
 
 7. Controller
 =============

@@ -303,6 +303,25 @@ the best was taken through the stability bench at the three corners.
 The slower nodea and mirror cost the margin before the gain reaches 66 dB, so
 none was kept, and the row stays in the pending list with these figures.
 
+1.16 Controller in the wake-up bench counted the wrong edges
+------------------------------------------------------------
+
+The first wake-up runs with celer_ctrl co-simulated in Icarus showed the
+output rising before enable, and then ``ready`` rising 35.5 clock periods
+after enable where the count was 48 (single wake-up runs at tt and ss_cold,
+extracted core).
+
+*Cause.* d_cosim takes the first node of each bracket as the top bit of the
+Verilog vector, so the clock drove a trim bit and the tap outputs drove
+``pd``. Once that was fixed, the input bridge's two thresholds (30 and 70 %
+of the supply) left each clock edge passing through an unknown level, which
+the Verilog model does not count as a single clean edge.
+
+*Fix.* The bridge lists are written top bit first, with a comment in the
+bench, and the input bridge uses one threshold at half the supply. ``ready``
+then rises exactly 64 periods after enable (63.5 us at every corner,
+clean-clone run).
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 

@@ -117,7 +117,7 @@ review's finding DR-5 asks for, and stands in the pending list.
 The same run plants three faults in copies of the tree, and each is caught:
 Cc on the feedback-side folded node (`cc_on_nodeb`, fails `phase_margin`),
 Ma at twice MP's length (`ma_length`, fails `psrr_dc_100u`, 43.0 dB at ff_hot
-in a run of the patched tree, and moves the model's DC rejection from 69.7 to
+in a single psrr run of a patched copy of the tree, extracted core, and moves the model's DC rejection from 69.7 to
 43.9 dB there) and `ready` no longer cleared by enable low
 (`ready_not_cleared`, fails `logic_bench`).
 
