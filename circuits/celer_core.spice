@@ -5,13 +5,13 @@
 .include celer_ea.spice
 .include celer_gain.spice
 
-.subckt celer_core vin vss vref fb vout gate track nb pc nc ea
+.subckt celer_core vin vss vref fb vout gate track nb pc nc ea pd
 
 * amplifier, reference on the inverting-loop side
 xea vin vss vref fb ea nodea nb pc nc track celer_ea
 
 * gain stage
-xgain vin vss ea gate celer_gain
+xgain vin vss ea gate nb pd celer_gain
 
 * Cc, 3.9 pF on the folded node of the reference side
 * The Cc loop crosses near A2*gm_c/C1 whatever Cc is, but its flat gain

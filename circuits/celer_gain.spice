@@ -1,27 +1,126 @@
-* ------------------------------------------------------------------------------
-* celer_gain.spice : gain stage, M13 and pass-gate diode Ma
-* ------------------------------------------------------------------------------
+* ============================================================================
+* celer_gain.spice    Gain stage M13 and the Vds-matched diode Ma, Mc
+* ============================================================================
 
-.subckt celer_gain vin vss in gate
+.subckt celer_gain vin vss in gate nb pd
 
+* ----------------------------------------------------------------------------
 * Pull-down
-* The gate area (3300 um2) is the
-* amplifier's output capacitance C1. It sets the Cc loop's crossing near
-* A2*gm_c/C1, which must stay below the gate and output poles at 0 to 30 pF.
-* W/L of 132 keeps in near 1.0 V with 3.4 to 4.1 mA at 5 mA load, which
-* leaves MCB about 0.3 V at ss_cold.
-* gm/ID 23.6 at 0.013 uA/um (no load), 4.4 at 5.2 uA/um (5 mA), L 4 (the
-* longest grid length), VDS 0.6, table tt
-XM13  gate  in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=660  nf=132  ad=95.7  as=97.1  pd=698.3  ps=708.9
+* ----------------------------------------------------------------------------
 
-* Diode, five units of the pass device's finger group
-* N = 2 sets the no-load gate pole: I_div/N is 6.8 uA at ff_hot (8.7 uA at
-* tt), for a gate pole of 13.5 MHz at ff_hot with 1.1 pF on the gate.
-* gm/ID 15.2 at 0.0125 uA/um, L 0.18, table tt (no load)
-XMA1  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
-XMA2  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
-XMA3  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
-XMA4  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
-XMA5  gate  gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
+* The gate area (3300 um2) is the amplifier's output capacitance C1. It sets
+* the Cc loop's crossing near A2*gm_c/C1, which must stay below the gate and
+* output poles at 0 to 30 pF. W/L of 132 keeps in near 1.0 V with 3.4 to
+* 4.1 mA at 5 mA load, which leaves MCB about 0.3 V at ss_cold.
+XM13  gate  in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=660  nf=132  ad=95.7  as=97.1  pd=698.3  ps=708.9  $ gm/ID 23.6 no load, 4.4 at 5 mA, L 5
+
+* ----------------------------------------------------------------------------
+* Diode
+* ----------------------------------------------------------------------------
+
+* Five units of the pass device's finger group, N = 2. Their drains sit on x,
+* which Mc holds quiet, so Ma's source-drain voltage carries the input ripple
+* as MP's does and the gate moves by (1 + gds/gm) of it, cancelling MP's gds.
+
+XMA1  x     gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54  $ exact unit of MP, gm/ID 15.2 no load
+XMA2  x     gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
+XMA3  x     gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
+XMA4  x     gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
+XMA5  x     gate  vin  vin  sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54
+
+* Cascode, one unit in its own nwell on x, so body effect does not carry the
+* input ripple onto x. One unit keeps the junction load on the gate below
+* that of the plain diode.
+XMC   gate  vbx   x    x    sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17.4  as=18.85  pd=126.96  ps=137.54  $ five times Ma's density, Vsd 0.4 to 1 V
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+
+* vbx is the gate less a shift, filtered at 16 kHz. The fixed shift is one nb
+* unit through eight res_high_po segments, (8 R/R1) n Ut ln4, about 0.19 V at
+* tt. It is PTAT, which follows the Vsd at which Ma's gds cancels MP's, and
+* holds Ma's Vsd near 0.12 V at 100 uA. A copy of M13 adds a shift that grows
+* with load through the two top segments, so Ma stays saturated at 5 mA.
+* The pfet opens the string in power-down, where the gate is at vin.
+XMSW  sh0   pd    gate vin  sky130_fd_pr__pfet_01v8  l=0.15  w=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ a few kohm beside 400 kohm
+
+XRS1  sh0  sh1  vss  sky130_fd_pr__res_high_po w=0.35 l=52  $ 50 kohm segment, as R1's
+XRS2  sh1  sh2  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS3  sh2  sh3  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS4  sh3  sh4  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS5  sh4  sh5  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS6  sh5  sh6  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS7  sh6  sh7  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRS8  sh7  s  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+
+XMSB  s     nb    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one nb unit, 0.48 uA at tt
+XMST  sh2   in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ M13 over 1571, about 2 uA at 5 mA
+
+* Filter, 2 Mohm and 5 pF (10 us). Ripple at 100 kHz reaches vbx at -16 dB.
+
+XRF1  s  sf1  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF2  sf1  sf2  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF3  sf2  sf3  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF4  sf3  sf4  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF5  sf4  sf5  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF6  sf5  sf6  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF7  sf6  sf7  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF8  sf7  sf8  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF9  sf8  sf9  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF10  sf9  sf10  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF11  sf10  sf11  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF12  sf11  sf12  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF13  sf12  sf13  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF14  sf13  sf14  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF15  sf14  sf15  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF16  sf15  sf16  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF17  sf16  sf17  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF18  sf17  sf18  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF19  sf18  sf19  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF20  sf19  sf20  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF21  sf20  sf21  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF22  sf21  sf22  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF23  sf22  sf23  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF24  sf23  sf24  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF25  sf24  sf25  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF26  sf25  sf26  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF27  sf26  sf27  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF28  sf27  sf28  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF29  sf28  sf29  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF30  sf29  sf30  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF31  sf30  sf31  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF32  sf31  sf32  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF33  sf32  sf33  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF34  sf33  sf34  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF35  sf34  sf35  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF36  sf35  sf36  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF37  sf36  sf37  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF38  sf37  sf38  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF39  sf38  sf39  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XRF40  sf39  vbx  vss  sky130_fd_pr__res_high_po w=0.35 l=52
+XCF   vbx   vss  sky130_fd_pr__cap_mim_m3_1  w=50  l=50  $ 5 pF
+
+* ----------------------------------------------------------------------------
+* Fast path
+* ----------------------------------------------------------------------------
+
+* A falling input or a rising load moves s at once while vbx lags, which
+* would pin x at vin and cut Mc off. The pfet pair trips when vbx stands
+* more than n Ut ln4 (about 60 mV) above s and MF then discharges vbx. Small
+* ripple never reaches that threshold, so it sees only the filter.
+XMQB  pq    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
+XMQD  pq    pq    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail diode
+XMQT  qt    pq    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ tail, 0.24 uA
+XMQ1  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ four units on vbx against one on s
+XMQ2  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMQ3  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMQ4  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMQ5  trip  s     qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMQS  trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit against 0.05 uA at rest
+XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ discharges 5 pF in tens of ns
+
+* Power-down: vbx to vss, so Mc wakes as a closed switch
+XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends celer_gain
