@@ -8,12 +8,13 @@
 * Tail
 * ----------------------------------------------------------------------------
 
-* One nb unit alone at no load (0.48 uA at tt), so 0.5*gm1/Cc sits far below
-* the no-load output-stage pole with 100 pF. The feed adds three diode units
+* Half an nb unit alone at no load (0.24 uA at tt), so 0.5*gm1/Cc sits far
+* below the no-load output-stage pole with 100 pF, which the larger C1 of the
+* cascoded diode lowers. The feed adds three diode units
 * of tracked current and stops at six nb units, a tail of 1.8 uA at 100 uA of
 * load and 3.2 uA at 1 mA (tt). The tail units are repeated instances, not nf,
 * because the kit threshold carries a width term in total w.
-XMTB1  tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nb unit, gm/ID 20.2 at 0.24 uA/um, L 2, table tt
+XMTB1  tail   nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=4   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half an nb unit by L 4, 0.24 uA at tt
 
 XMTF1  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six diode units over two, tail gain 3
 XMTF2  tail   tracked xtail vss  sky130_fd_pr__nfet_01v8   w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

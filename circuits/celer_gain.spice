@@ -8,11 +8,11 @@
 * Pull-down
 * ----------------------------------------------------------------------------
 
-* The gate area (3300 um2) is the amplifier's output capacitance C1. It sets
+* The gate area (5580 um2) is the amplifier's output capacitance C1. It sets
 * the Cc loop's crossing near A2*gm_c/C1, which must stay below the gate and
 * output poles at 0 to 30 pF. W/L of 132 keeps in near 1.0 V with 3.4 to
 * 4.1 mA at 5 mA load, which leaves MCB about 0.3 V at ss_cold.
-XM13  gate  in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=660  nf=132  ad=95.7  as=97.1  pd=698.3  ps=708.9  $ gm/ID 23.6 no load, 4.4 at 5 mA, L 5
+XM13  gate  in    vss  vss  sky130_fd_pr__nfet_01v8  l=6.5  w=858  nf=132  ad=124.4  as=126.2  pd=907.8  ps=921.6  $ L 6.5 for C1, the cascoded diode raised the gain at 100 uA by 1.7 dB
 
 * ----------------------------------------------------------------------------
 * Diode
@@ -42,8 +42,10 @@ XMC   gate  vbx   x    x    sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17
 * tt. It is PTAT, which follows the Vsd at which Ma's gds cancels MP's, and
 * holds Ma's Vsd near 0.12 V at 100 uA. A copy of M13 adds a shift that grows
 * with load through the two top segments, so Ma stays saturated at 5 mA.
-* The pfet opens the string in power-down, where the gate is at vin.
-XMSW  sh0   pd    gate vin  sky130_fd_pr__pfet_01v8  l=0.15  w=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ a few kohm beside 400 kohm
+* The switch opens the string in power-down, where the gate is at vin. A
+* plain pfet with its bulk at vin stays off at ss_cold, where the gate sits
+* 0.9 V below vin.
+XMSW  sh0   pd    gate gate sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, own nwell on gate: 5 kohm at ss_cold, where the gate is 0.74 V
 
 XRS1  sh0  sh1  vss  sky130_fd_pr__res_high_po w=0.35 l=52  $ 50 kohm segment, as R1's
 XRS2  sh1  sh2  vss  sky130_fd_pr__res_high_po w=0.35 l=52
@@ -122,5 +124,15 @@ XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29 
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch
 XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Gate damping
+* ----------------------------------------------------------------------------
+
+* Mc lowers the diode's conductance and the gain margin at 0 pF falls near
+* 4 dB. The series RC loads the gate above a few MHz at light load only and
+* passes 1 uS at 100 kHz, beside 0.8 mS of diode.
+XRZ   gate  zz    vss  sky130_fd_pr__res_high_po w=1.41 l=3.3  $ 1.04 kohm at tt
+XCZ   zz    vin   sky130_fd_pr__cap_mim_m3_1  w=54  l=54  $ 6 pF, bottom plate on vin
 
 .ends celer_gain
