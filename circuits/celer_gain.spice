@@ -108,18 +108,18 @@ XCF   vbx   vss  sky130_fd_pr__cap_mim_m3_1  w=50  l=50  $ 5 pF
 * ----------------------------------------------------------------------------
 
 * A falling input or a rising load moves s at once while vbx lags, which
-* would pin x at vin and cut Mc off. The pfet pair trips when vbx stands
-* more than n Ut ln4 (about 60 mV) above s and MF then discharges vbx. Small
-* ripple never reaches that threshold, so it sees only the filter.
-XMQB  pq    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
-XMQD  pq    pq    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail diode
-XMQT  qt    pq    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ tail, 0.24 uA
-XMQ1  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ four units on vbx against one on s
-XMQ2  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMQ3  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMQ4  vss   vbx   qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMQ5  trip  s     qt   qt   sky130_fd_pr__pfet_01v8  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMQS  trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit against 0.05 uA at rest
+* would pin x at vin and cut Mc off. The nfet pair trips when vbx stands more
+* than n Ut ln4 (about 45 mV) above s and MF then discharges vbx. Small ripple
+* never reaches that threshold, so it sees only the filter. A pfet pair would
+* need its tail 1.5 V above vss, which ss_cold at 1.65 V does not leave.
+XMQT  qt    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
+XMQ1  qd    vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
+XMQ2  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
+XMQ3  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ4  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ5  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQP  qd    qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror
+XMQO  trip  qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ discharges 5 pF in tens of ns
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch
