@@ -2,14 +2,14 @@
 .include "$header"
 .include "$netlist"
 
-* every port held but the pass gate, which the gain stage sets
+* every port held but the pass gate, which the gain stage sets; the gain
+* stage's inner nodes x and vbx are read for gain.sp, which holds them
 vvin  vin  0 {vdd}      ac 0
 vref  vref 0 $vref
 vfb   fb   0 $vref      ac 0
 vout  vout 0 $vout      ac 0
 vea   ea   0 $ea_voltage ac 0
 itrk  vin  track $track_current ac 0
-igate 0    gate 0       ac 0
 
 * ---------------------------------------------------------------------------
 * Blocks under test
@@ -28,7 +28,9 @@ let supply_current = -i(vvin)
 let track_voltage = v(track)
 let nb_voltage = v(nb)
 let pc_voltage = v(pc)
-wrdata core_op.dat gate_voltage ea_current supply_current track_voltage nb_voltage pc_voltage
+let x_voltage = v($x_node)
+let vbx_voltage = v($vbx_node)
+wrdata core_op.dat gate_voltage ea_current supply_current track_voltage nb_voltage pc_voltage x_voltage vbx_voltage
 
 * feedback input
 alter vfb acmag=1
@@ -49,16 +51,14 @@ alter vout acmag=0
 alter vea acmag=1
 ac dec 10 10 100meg
 let ea_current = i(vea)
-let gate_voltage = v(gate)
-wrdata core_ea.dat ea_current gate_voltage
+wrdata core_ea.dat ea_current
 
 * supply
 alter vea acmag=0
 alter vvin acmag=1
 ac dec 10 10 100meg
 let ea_current = i(vea)
-let gate_voltage = v(gate)
-wrdata core_in.dat ea_current gate_voltage
+wrdata core_in.dat ea_current
 
 * tracking current
 alter vvin acmag=0
@@ -66,12 +66,5 @@ alter itrk acmag=1
 ac dec 10 10 100meg
 let ea_current = i(vea)
 wrdata core_track.dat ea_current
-
-* gate driven by a current
-alter itrk acmag=0
-alter igate acmag=1
-ac dec 10 10 100meg
-let gate_voltage = v(gate)
-wrdata core_gate.dat gate_voltage
 .endc
 .end

@@ -5,7 +5,9 @@
 
 Each figure is read from one block simulation at one spot frequency. Conductances
 and transconductances are read at LOW_HZ, capacitances at SPOT_HZ, and the Cc path
-at CC_HZ, where its nodea pole shows.
+at CC_HZ, where its nodea pole shows. The gain stage's device figures (Ma, Mc and
+the vbx filter) are read with its nodes held at the core's operating point, so no
+size of celer_gain enters the model.
 """
 
 import math
@@ -133,21 +135,20 @@ def pass_device(tables, gate_voltage):
 
 
 # ---------------------------------------------------------------------------
-# Amplifier, gain stage and Cc
+# Amplifier and Cc
 # ---------------------------------------------------------------------------
 
 @dataclass
 class Core:
     ea_voltage: float
+    gate_voltage: float
+    x_voltage: float
+    vbx_voltage: float
     offset_current: float
     supply_current: float
     gm1: float
     g_ea: float
     c1: float
-    gm2: float
-    gm_a: float
-    c_gate: float
-    c_gate_vin: float
     cc: float
     nodea_pole: float
     c_out: float
@@ -162,17 +163,11 @@ def core_ea_voltage(sweep, gate_voltage):
 
 
 def core(tables, ea_voltage):
+    """Amplifier figures with the pass gate free, and the operating point that gain.sp holds."""
     op = tables["core_op"]
-    feedback, out, ea, supply, track, gate = (
-        tables[name] for name in ("core_fb", "core_out", "core_ea", "core_in", "core_track", "core_gate"))
+    feedback, out, ea, supply, track = (
+        tables[name] for name in ("core_fb", "core_out", "core_ea", "core_in", "core_track"))
     w = omega(SPOT_HZ)
-
-    # gate node alone: the diode Ma and M13's output conductance against its capacitance
-    gate_admittance = 1 / at_frequency(gate, "gate_voltage", SPOT_HZ)
-    gm_a = positive("gm_a", (1 / at_frequency(gate, "gate_voltage", LOW_HZ)).real)
-    c_gate = positive("core gate capacitance", gate_admittance.imag / w)
-    gm2 = positive("gm2", -(at_frequency(ea, "gate_voltage", LOW_HZ) * gm_a).real)
-    follow = at_frequency(supply, "gate_voltage", SPOT_HZ) * complex(gm_a, w * c_gate)
 
     # Cc path: i_ea/v_out = -s*Cc*p/(s + p), so 1/y = -1/(s*Cc) - 1/(Cc*p)
     w_cc = omega(CC_HZ)
@@ -182,21 +177,116 @@ def core(tables, ea_voltage):
 
     return Core(
         ea_voltage=ea_voltage,
+        gate_voltage=positive("gate voltage", single(op, "gate_voltage")),
+        x_voltage=positive("x voltage", single(op, "x_voltage")),
+        vbx_voltage=positive("vbx voltage", single(op, "vbx_voltage")),
         offset_current=single(op, "ea_current"),
         supply_current=positive("core supply current", single(op, "supply_current")),
         gm1=positive("gm1", -at_frequency(feedback, "ea_current", LOW_HZ).real),
         g_ea=positive("g_ea", -at_frequency(ea, "ea_current", LOW_HZ).real),
         c1=positive("C1", -at_frequency(ea, "ea_current", SPOT_HZ).imag / w),
-        gm2=gm2,
-        gm_a=gm_a,
-        c_gate=c_gate,
-        c_gate_vin=positive("gate-vin capacitance", follow.imag / w),
         cc=cc,
         nodea_pole=nodea_pole,
         c_out=positive("core output capacitance", -at_frequency(out, "out_current", SPOT_HZ).imag / w),
         g_ea_vin=at_frequency(supply, "ea_current", LOW_HZ).real,
         c_ea_vin=at_frequency(supply, "ea_current", SPOT_HZ).imag / w,
         track_gain=at_frequency(track, "ea_current", LOW_HZ).real,
+    )
+
+
+# ---------------------------------------------------------------------------
+# Gain stage: M13, the diode Ma, its cascode Mc and the filtered bias vbx
+# ---------------------------------------------------------------------------
+
+# gain.sp holds the gate (g), x and vbx (b) and drives one of g, x, b, vin (v)
+# and ea (e) at a time. y[node][drive] is the current the stage draws from the
+# held node per volt of the drive; the table holds i(source), the current the
+# stage pushes into the source, so y = -i. With Ma (vin to x, gate on g) and Mc
+# (x to g, gate on b, bulk on x) carrying
+#   i_a = gm_a (v - g) + g_da (v - x),   i_c = gm_c (x - b) + g_dc (x - g),
+# the rows are, at LOW_HZ,
+#   x:  y_xx = g_da + gm_c + g_dc   y_xg = gm_a - g_dc   y_xb = -gm_c   y_xv = -(gm_a + g_da)
+#   g:  y_gx = -(gm_c + g_dc)       y_gg = g_dc + g_g    y_ge = gm2
+#   b:  y_bb = G_b + s C_b          y_bg = -k_g G_b      y_be = -k_e G_b   y_bv = -k_v G_b
+# so gm_c, g_dc, gm_a and g_da follow in turn from y_xb, y_gx, y_xg and y_xv, and
+# vbx's row is a filter of DC gain k from each node with the pole 1/tau_b = G_b/C_b.
+# The imaginary parts at SPOT_HZ give c_x (y_xx), c_xg (-y_xg), c_gx (-y_gx),
+# c_xv (-y_xv), the gate's c_gate (y_gg) and c_gate_vin (-y_gv). k_g may be near 0
+# (vbx pinned where the shift string runs out of room), so its sign is not checked.
+GAIN_DRIVES = {"v": "gain_in", "e": "gain_ea", "g": "gain_gate", "x": "gain_x", "b": "gain_vbx"}
+GAIN_NODES = {"g": "gate_current", "x": "x_current", "b": "vbx_current"}
+HELD_SHARE = 0.01
+
+
+@dataclass
+class Gain:
+    gm2: float
+    gm_a: float
+    g_da: float
+    gm_c: float
+    g_dc: float
+    g_g: float
+    c_gate: float
+    c_gate_vin: float
+    c_x: float
+    c_xg: float
+    c_gx: float
+    c_xv: float
+    g_b: float
+    tau_b: float
+    k_g: float
+    k_e: float
+    k_v: float
+
+
+def admittance(tables, node, drive, frequency):
+    """Current the gain stage draws from held node per volt on drive (g, x, b, v or e)."""
+    return -at_frequency(tables[GAIN_DRIVES[drive]], GAIN_NODES[node], frequency)
+
+
+def held_currents(tables, supply_current):
+    """The holds must carry no DC current, or they moved the core's operating point."""
+    op = tables["gain_op"]
+    for name in GAIN_NODES.values():
+        current = single(op, name)
+        if not abs(current) <= HELD_SHARE * supply_current:
+            raise MeasureError(f"the hold of gain.sp carries {name} = {current:.3g} A at DC; "
+                               f"its voltage is not the core's operating point")
+
+
+def gain_stage(tables, supply_current):
+    held_currents(tables, supply_current)
+    w = omega(SPOT_HZ)
+
+    def y(node, drive):
+        return admittance(tables, node, drive, LOW_HZ).real
+
+    def c(node, drive):
+        return admittance(tables, node, drive, SPOT_HZ).imag / w
+
+    gm_c = positive("gm_c", -y("x", "b"))
+    g_dc = positive("g_dc", -y("g", "x") - gm_c)
+    gm_a = positive("gm_a", y("x", "g") + g_dc)
+    g_da = positive("g_da", -y("x", "v") - gm_a)
+    g_b = positive("vbx conductance", y("b", "b"))
+    return Gain(
+        gm2=positive("gm2", y("g", "e")),
+        gm_a=gm_a,
+        g_da=g_da,
+        gm_c=gm_c,
+        g_dc=g_dc,
+        g_g=y("g", "g") - g_dc,
+        c_gate=positive("core gate capacitance", c("g", "g")),
+        c_gate_vin=positive("gate-vin capacitance", -c("g", "v")),
+        c_x=positive("x capacitance", c("x", "x")),
+        c_xg=-c("x", "g"),
+        c_gx=-c("g", "x"),
+        c_xv=-c("x", "v"),
+        g_b=g_b,
+        tau_b=positive("vbx filter time constant", c("b", "b") / g_b),
+        k_g=-y("b", "g") / g_b,
+        k_e=-y("b", "e") / g_b,
+        k_v=-y("b", "v") / g_b,
     )
 
 

@@ -36,7 +36,8 @@ def find_runs(runs):
     found = {}
     for record in sorted(Path(runs).rglob("model.json")):
         data = json.loads(record.read_text())
-        corner = record.parent.name.split("_")[0]
+        # signoff names the folder CORNER_iload_LOAD, and corner names hold _ too (ss_cold)
+        corner = data.get("corner") or record.parent.name.split("_iload")[0]
         found[(corner, load_name(data["iload"]))] = record.parent
     return found
 

@@ -1,29 +1,43 @@
 # ============================================================================
 # regulator.py: loop gain, rejection and noise of Celer-Rail
 # ============================================================================
-"""Node equations of the regulator at vout, ea and the pass gate.
+"""Node equations of the regulator at vout, ea, the pass gate, x and vbx.
 
 Sums of currents leaving each node, with the supply ripple v_in as the input:
 
-  vout  Y_o v_o + (gm_p - s c_gd) v_g                  = (gm_p + g_ds + s c_db) v_in
-  ea    -(gm1 beta + Y_c) v_o - Y_e v_e - h_t gm_t v_g = -(y_ei + h_t gm_t) v_in
-  gate  -s c_dg v_o + gm2 v_e + Y_g v_g                = (gm_a + s (c_gv + c_gs)) v_in
+  vout  Y_o v_o + (gm_p - s c_gd) v_g                                   = (gm_p + g_ds + s c_db) v_in
+  ea    -(gm1 beta + Y_c) v_o - Y_e v_e - h_t gm_t v_g                 = -(y_ei + h_t gm_t) v_in
+  gate  -s c_dg v_o + gm2 v_e + Y_g v_g - (gm_c + g_dc + s c_gx) v_x + gm_c v_b
+                                                                        = s (c_gv + c_gs) v_in
+  x     (gm_a - g_dc - s c_xg) v_g + Y_x v_x - gm_c v_b                 = (gm_a + g_da + s c_xv) v_in
+  vbx   -k_g v_g - k_e v_e + (1 + s tau_b) v_b                          = k_v v_in
 
   Y_o = g_ds + g_div + s (C_L + c_db + c_gd + c_core_out)
-  Y_e = g_ea + s C1,  Y_c = s Cc p / (s + p),  Y_g = gm_a + s (c_gate_core + c_gate_pass)
+  Y_e = g_ea + s C1,  Y_c = s Cc p / (s + p)
+  Y_g = g_dc + g_g + s (c_gate_core + c_gate_pass),  Y_x = g_da + gm_c + g_dc + s c_x
+
+The gain stage is the diode Ma (vin to x, gate on the pass gate) under its
+cascode Mc (x to the gate, gate on vbx), with i_a = gm_a (v_in - v_g) + g_da (v_in - v_x)
+and i_c = gm_c (v_x - v_b) + g_dc (v_x - v_g). g_da is Ma's output conductance,
+referred to x, and g_g the rest of the gate's conductance (M13 and the shift
+string). vbx is the gate shifted by the string and filtered: DC gain k_g from
+the gate, k_e and k_v from the amplifier output and the supply, and one pole at
+1/tau_b. Above that pole x is quiet, Ma's source-drain voltage carries the
+ripple as MP's does, and the gate moves by about (1 + g_da/gm_a) v_in.
 
 MP's capacitances are those its block run measures between held ports: c_gd moves
 drain current with the gate, c_dg gate current with the drain, c_db drain current
-with the supply.
+with the supply. c_xg and c_gx are the same pair between x and the gate.
 
 The ea row is multiplied through by (s + p), so every entry is a polynomial in s.
 The loop is opened at the gate wire, as the stability bench does: MP's and MT's
-controlled sources take the injected gate voltage, every capacitance stays on the
-core's side, and T = -v_gate/v_injected.
+controlled sources take the injected gate voltage, every capacitance and the
+whole gain stage stay on the core's side, and T = -v_gate/v_injected.
 """
 
 import math
 from dataclasses import dataclass
+from itertools import permutations
 
 import control
 import numpy as np
@@ -34,8 +48,12 @@ from tools.measure.wrdata import MeasureError
 
 S = Polynomial([0.0, 1.0])
 ONE = Polynomial([1.0])
+ZERO = 0 * ONE
 GATE_WIRE_F = 10e-15
 NOISE_BAND = (10.0, 1e5)
+NODES = ("vout", "ea", "gate", "x", "vbx")
+EA = NODES.index("ea")
+GATE = NODES.index("gate")
 
 
 @dataclass
@@ -54,29 +72,69 @@ class Parameters:
     gm1: float
     g_ea: float
     c1: float
-    gm2: float
-    gm_a: float
-    c_gate_core: float
-    c_gate_vin: float
     cc: float
     nodea_pole: float
     c_core_out: float
     g_ea_vin: float
     c_ea_vin: float
     track_gain: float
+    gm2: float
+    gm_a: float
+    g_da: float
+    gm_c: float
+    g_dc: float
+    g_g: float
+    c_gate_core: float
+    c_gate_vin: float
+    c_x: float
+    c_xg: float
+    c_gx: float
+    c_xv: float
+    tau_b: float
+    k_g: float
+    k_e: float
+    k_v: float
 
     @classmethod
-    def from_blocks(cls, divider, pass_device, core):
+    def from_blocks(cls, divider, pass_device, core, gain):
         return cls(
             beta=divider.beta, g_div=1 / divider.resistance,
             gm_p=pass_device.gm_p, g_ds=pass_device.g_ds, gm_t=pass_device.gm_t,
             c_gate_pass=pass_device.c_gate, c_gs=pass_device.c_gs, c_gd=pass_device.c_gd,
             c_dg=pass_device.c_dg, c_db=pass_device.c_db,
-            gm1=core.gm1, g_ea=core.g_ea, c1=core.c1, gm2=core.gm2, gm_a=core.gm_a,
-            c_gate_core=core.c_gate + GATE_WIRE_F, c_gate_vin=core.c_gate_vin, cc=core.cc,
+            gm1=core.gm1, g_ea=core.g_ea, c1=core.c1, cc=core.cc,
             nodea_pole=core.nodea_pole, c_core_out=core.c_out,
             g_ea_vin=core.g_ea_vin, c_ea_vin=core.c_ea_vin, track_gain=core.track_gain,
+            gm2=gain.gm2, gm_a=gain.gm_a, g_da=gain.g_da, gm_c=gain.gm_c, g_dc=gain.g_dc, g_g=gain.g_g,
+            c_gate_core=gain.c_gate + GATE_WIRE_F, c_gate_vin=gain.c_gate_vin,
+            c_x=gain.c_x, c_xg=gain.c_xg, c_gx=gain.c_gx, c_xv=gain.c_xv,
+            tau_b=gain.tau_b, k_g=gain.k_g, k_e=gain.k_e, k_v=gain.k_v,
         )
+
+
+# ---------------------------------------------------------------------------
+# Gain stage alone
+# ---------------------------------------------------------------------------
+
+def diode_conductance(p):
+    """Conductance of the cascoded diode at the gate with vbx quiet (above 1/tau_b).
+
+    x settles where Ma's and Mc's currents agree, so of the gate's voltage
+    (gm_a - g_dc)/Y_x reaches x, and Mc passes (gm_c + g_dc) of that; the plain
+    diode's gm_a + g_da is cut by about g_da (1 + gm_a/gm_c).
+    """
+    y_x = p.g_da + p.gm_c + p.g_dc
+    return p.g_dc + (p.gm_c + p.g_dc) * (p.gm_a - p.g_dc) / y_x
+
+
+def gate_follow(p):
+    """Gate voltage per volt of supply with the M13 current and vbx held (above 1/tau_b).
+
+    About 1 + g_da/gm_a: Ma's source-drain voltage carries the ripple as MP's does.
+    """
+    y_x = p.g_da + p.gm_c + p.g_dc
+    y_gate = p.g_dc + p.g_g
+    return (p.gm_a + p.g_da) / (p.gm_a - p.g_dc + y_x * y_gate / (p.gm_c + p.g_dc))
 
 
 # ---------------------------------------------------------------------------
@@ -84,7 +142,7 @@ class Parameters:
 # ---------------------------------------------------------------------------
 
 def _matrices(p, cload):
-    """Left-hand matrix rows (vout, ea, gate) split into the parts driven by v_gate.
+    """Left-hand matrix rows (vout, ea, gate, x, vbx) split into the parts driven by v_gate.
 
     Returns (core, gate_drive, supply): the full closed-loop matrix is core with
     gate_drive added to its gate column, and supply is the right-hand side per v_in.
@@ -93,29 +151,52 @@ def _matrices(p, cload):
     y_out = p.g_ds + p.g_div + S * (cload + p.c_db + p.c_gd + p.c_core_out)
     y_cc = S * p.cc * p.nodea_pole
     y_ea = (p.g_ea + S * p.c1) * lead
-    y_gate = p.gm_a + S * (p.c_gate_core + p.c_gate_pass)
+    y_gate = p.g_dc + p.g_g + S * (p.c_gate_core + p.c_gate_pass)
+    y_x = p.g_da + p.gm_c + p.g_dc + S * p.c_x
 
+    # columns: vout, ea, gate, x, vbx
     core = [
-        [y_out, 0 * ONE, -S * p.c_gd],
-        [-(p.gm1 * p.beta * lead + y_cc), -y_ea, 0 * ONE],
-        [-S * p.c_dg, p.gm2 * ONE, y_gate],
+        # vout: MP's gate and drain
+        [y_out, ZERO, -S * p.c_gd, ZERO, ZERO],
+        # ea: feedback and Cc
+        [-(p.gm1 * p.beta * lead + y_cc), -y_ea, ZERO, ZERO, ZERO],
+        # gate: M13, the gate's own admittance, Mc's current from x and vbx
+        [-S * p.c_dg, p.gm2 * ONE, y_gate, -(p.gm_c + p.g_dc + S * p.c_gx), p.gm_c * ONE],
+        # x: Ma's current from the gate, x's own admittance, Mc's from vbx
+        [ZERO, ZERO, p.gm_a - p.g_dc - S * p.c_xg, y_x, -p.gm_c * ONE],
+        # vbx: the shifted gate and the load-tracked shift through the filter
+        [ZERO, -p.k_e * ONE, -p.k_g * ONE, ZERO, 1 + S * p.tau_b],
     ]
-    gate_drive = [p.gm_p * ONE, -p.track_gain * p.gm_t * lead, 0 * ONE]
+    gate_drive = [p.gm_p * ONE, -p.track_gain * p.gm_t * lead, ZERO, ZERO, ZERO]
     supply = [
         p.gm_p + p.g_ds + S * p.c_db,
         -((p.g_ea_vin + S * p.c_ea_vin) + p.track_gain * p.gm_t) * lead,
-        p.gm_a + S * (p.c_gate_vin + p.c_gs),
+        S * (p.c_gate_vin + p.c_gs),
+        p.gm_a + p.g_da + S * p.c_xv,
+        p.k_v * ONE,
     ]
     return core, gate_drive, supply
 
 
 def _determinant(rows):
-    (a, b, c), (d, e, f), (g, h, i) = rows
-    return a * (e * i - f * h) - b * (d * i - f * g) + c * (d * h - e * g)
+    """Leibniz sum over permutations; five nodes give 120 products of polynomials."""
+    size = len(rows)
+    total = ZERO
+    for order in permutations(range(size)):
+        inversions = sum(1 for i in range(size) for j in range(i + 1, size) if order[i] > order[j])
+        term = ONE
+        for row, column in enumerate(order):
+            entry = rows[row][column]
+            if not entry.coef.any():
+                break
+            term = term * entry
+        else:
+            total = total - term if inversions % 2 else total + term
+    return total
 
 
 def _replace_column(rows, column, values):
-    return [[values[r] if k == column else rows[r][k] for k in range(3)] for r in range(3)]
+    return [[values[r] if k == column else rows[r][k] for k in range(len(rows))] for r in range(len(rows))]
 
 
 def _tf(numerator, denominator):
@@ -131,26 +212,35 @@ def loop_gain(p, cload):
     """T(s) with the gate wire opened: -v_gate(core) per volt on the pass side."""
     core, gate_drive, _ = _matrices(p, cload)
     rhs = [-value for value in gate_drive]
-    return _tf(-_determinant(_replace_column(core, 2, rhs)), _determinant(core))
+    return _tf(-_determinant(_replace_column(core, GATE, rhs)), _determinant(core))
 
 
-def _closed(p, cload):
+def _closed(p, cload, held=False):
+    """Closed-loop matrix and supply column; held replaces the ea row by v_e = 0 (the loop held)."""
     core, gate_drive, supply = _matrices(p, cload)
-    closed = [[core[r][k] + (gate_drive[r] if k == 2 else 0 * ONE) for k in range(3)] for r in range(3)]
+    size = len(core)
+    closed = [[core[r][k] + (gate_drive[r] if k == GATE else ZERO) for k in range(size)] for r in range(size)]
+    if held:
+        closed[EA] = [ONE if k == EA else ZERO for k in range(size)]
+        supply = [ZERO if r == EA else supply[r] for r in range(size)]
     return closed, supply
 
 
-def supply_gain(p, cload):
-    """v_out/v_in of the closed loop."""
-    closed, supply = _closed(p, cload)
-    return _tf(_determinant(_replace_column(closed, 0, supply)), _determinant(closed))
+def supply_gain(p, cload, node="vout", held=False):
+    """v_node/v_in of the closed loop (v_out/v_in unless another node is named).
+
+    held holds the amplifier output, as 1 F from ea to vss does in rail_held.sp, so
+    what is left is the open-loop path through MP and the gain stage.
+    """
+    closed, supply = _closed(p, cload, held)
+    return _tf(_determinant(_replace_column(closed, NODES.index(node), supply)), _determinant(closed))
 
 
 def noise_gain(p, cload):
     """v_out per volt of noise in series with the amplifier's feedback input."""
     closed, _ = _closed(p, cload)
     lead = S + p.nodea_pole
-    drive = [0 * ONE, p.gm1 * lead, 0 * ONE]
+    drive = [ZERO, p.gm1 * lead, ZERO, ZERO, ZERO]
     return _tf(_determinant(_replace_column(closed, 0, drive)), _determinant(closed))
 
 
@@ -164,9 +254,9 @@ def response(system, frequency):
     return np.asarray(system(2j * math.pi * frequency), dtype=complex)
 
 
-def rejection_db(p, cload, frequency):
-    """Supply rejection in dB, -20 log |v_out/v_in|."""
-    return -20 * np.log10(np.abs(response(supply_gain(p, cload), frequency)))
+def rejection_db(p, cload, frequency, held=False):
+    """Supply rejection in dB, -20 log |v_out/v_in|, of the closed loop or with ea held."""
+    return -20 * np.log10(np.abs(response(supply_gain(p, cload, held=held), frequency)))
 
 
 def sweep(start=1.0, stop=1e10, per_decade=40):
