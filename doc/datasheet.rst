@@ -456,9 +456,16 @@ the core extracted, and from the model's records.
 ==========
 
 The core (amplifier, gain stage and Cc) is drawn by a script with the input
-pair and the top-source pair in one common centroid with dummies. It is clean
-in Magic and KLayout DRC, matches its schematic in netgen and is extracted for
-capacitance only. The controller is placed and routed by the stock flow.
+pair and the top-source pair in one common centroid with dummies. The cascode
+Mc stands beside Ma's five units in an nwell of its own, tied to node x. The
+shift and filter strings of its bias are one serpentine of poly resistors on
+top of the stack, beside the filter capacitor. The remaining small devices of
+the gain stage, and the slew assist with its coupling capacitors in a region of
+its own, are drawn in a column right of the stack. Every size is read from the
+netlists, so a change of size or device count in these blocks needs no edit of
+the script. The core is clean in Magic and KLayout DRC, matches its schematic
+in netgen and is extracted for capacitance only. The controller is placed and
+routed by the stock flow.
 
 .. image:: images/celer_core_layout.png
 

@@ -13,7 +13,7 @@ LAYOUT_GDS := build/layout/celer_core.gds
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/celer_core_layout.py circuits/celer_core.spice circuits/celer_ea.spice circuits/celer_gain.spice
+$(LAYOUT_GDS): layout/celer_core_layout.py $(wildcard circuits/celer_*.spice)
 	$(PYTHON) layout/celer_core_layout.py
 
 layout-png: $(LAYOUT_GDS)
