@@ -4,6 +4,7 @@
 
 .include celer_ea.spice
 .include celer_gain.spice
+.include celer_boost.spice
 
 .subckt celer_core vin vss vref fb vout gate track nb pc nc ea pd
 
@@ -12,6 +13,9 @@ xea vin vss vref fb ea nodea nb pc nc track celer_ea
 
 * gain stage
 xgain vin vss ea gate nb pd celer_gain
+
+* slew assist on the amplifier output
+xboost vin vss vref fb vout ea nb celer_boost
 
 * Cc, 3.9 pF on the folded node of the reference side
 * The Cc loop crosses near A2*gm_c/C1 whatever Cc is, but its flat gain

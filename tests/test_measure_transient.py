@@ -1,8 +1,10 @@
 # ============================================================================
-# test_measure_transient.py: settling, undershoot, start-up, ringing
+# test_measure_transient.py: settling, steps, start-up, ringing
 # ============================================================================
 
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -55,6 +57,19 @@ def test_undershoot_sign_and_size():
     assert transient.undershoot(time, values, 2e-6 - 1e-9, 2e-6, 4e-6) == pytest.approx(0.25, rel=1e-6)
 
 
+def test_overshoot_against_the_settled_end():
+    time = grid(6e-6)
+    values = [1.4 + (0.25 if 2e-6 <= t <= 2.5e-6 else 0.0) for t in time]
+    assert transient.overshoot(time, values, 1e-6, 6e-6, 1e-6) == pytest.approx(0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_deviation_takes_either_sign(sign):
+    time = grid(4e-6)
+    values = [1.4 + sign * (0.03 if 2e-6 <= t <= 2.5e-6 else 0.0) for t in time]
+    assert transient.deviation(time, values, 2e-6 - 1e-9, 2e-6, 4e-6) == pytest.approx(0.03, rel=1e-6)
+
+
 def test_ringing_ratio_damped_and_sustained():
     step, stop = transient.RING_STEP, transient.RING_END
     time = grid(stop, 0.5e-9)
@@ -91,6 +106,23 @@ def test_load_step_takes_the_slower_edge_in_both_orders(tmp_path, up, down):
     slower = max(up * math.log(0.2 / 0.014), down * math.log(0.1 / 0.014))
     assert figures["settle_us"] == pytest.approx(slower * 1e6, rel=0.02)
     assert figures["undershoot_mv"] == pytest.approx(200.0, rel=0.01)
+    # the first sample after the release lies one 2 ns step into the decay
+    assert figures["overshoot_mv"] == pytest.approx(100.0 * math.exp(-2e-9 / down), rel=1e-3)
+
+
+def test_load_step_overshoot_ignores_the_step_up(tmp_path):
+    # a 300 mV spike on the 5 mA plateau and a 120 mV peak after the release
+    time = grid(transient.STEP_END, 2e-9)
+
+    def value(t):
+        if transient.STEP_UP + 0.5e-6 <= t <= transient.STEP_UP + 0.6e-6:
+            return 1.7
+        if transient.STEP_DOWN + 0.5e-6 <= t <= transient.STEP_DOWN + 0.6e-6:
+            return 1.52
+        return 1.4
+
+    write(tmp_path / "tran.dat", ["time", "v(vout)"], [time, [value(t) for t in time]])
+    assert transient.load_step(tmp_path)["overshoot_mv"] == pytest.approx(120.0, rel=1e-6)
 
 
 def test_startup_figures(tmp_path):
@@ -174,3 +206,53 @@ def test_wakeup_output_that_never_rises_fails(tmp_path):
     wake_table(tmp_path, final=0.2)
     with pytest.raises(MeasureError, match="never woke"):
         transient.wakeup(tmp_path)
+
+
+# line step: the output moves with each input edge, the assist currents are written beside it
+
+def line_table(path, rise_mv, fall_mv, push_ua=0.01, pull_ua=0.02, columns=("push", "pull")):
+    time = grid(transient.LINE_END, 5e-9)
+
+    def vout(t):
+        if transient.LINE_UP <= t < transient.LINE_UP + 2e-6:
+            return 1.4 + rise_mv * 1e-3 * math.sin(math.pi * (t - transient.LINE_UP) / 2e-6)
+        if transient.LINE_DOWN <= t < transient.LINE_DOWN + 2e-6:
+            return 1.4 - fall_mv * 1e-3 * math.sin(math.pi * (t - transient.LINE_DOWN) / 2e-6)
+        return 1.4
+
+    push = [push_ua * 1e-6 if abs(t - 20e-6) < 0.1e-6 else 1e-12 for t in time]
+    pull = [pull_ua * 1e-6 if abs(t - 50e-6) < 0.1e-6 else 1e-12 for t in time]
+    chosen = {"push": push, "pull": pull}
+    write(path / "tran.dat", ["time", "v(vout)", *columns], [time, [vout(t) for t in time], *(chosen[c] for c in columns)])
+
+
+@pytest.mark.parametrize("rise, fall", [(30.0, 45.0), (45.0, 30.0)])
+def test_line_step_takes_the_larger_edge_in_both_orders(tmp_path, rise, fall):
+    line_table(tmp_path, rise, fall)
+    figures = transient.line_step(tmp_path)
+    assert figures["line_step_mv"] == pytest.approx(45.0, rel=1e-3)
+
+
+def test_line_step_assist_peaks(tmp_path):
+    line_table(tmp_path, 10.0, 10.0, push_ua=3.0, pull_ua=0.5)
+    figures = transient.line_step(tmp_path)
+    assert figures["push_peak_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["pull_peak_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_line_step_without_the_assist_columns_fails(tmp_path):
+    line_table(tmp_path, 10.0, 10.0, columns=("push",))
+    with pytest.raises(MeasureError, match="no column pull"):
+        transient.line_step(tmp_path)
+
+
+def test_line_step_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such result file"):
+        transient.line_step(tmp_path)
+
+
+def test_line_step_garbled_table_fails(tmp_path):
+    cases = Path(__file__).parent / "cases" / "transient"
+    shutil.copy(cases / "line_step_garbled.dat", tmp_path / "tran.dat")
+    with pytest.raises(MeasureError, match="not a number"):
+        transient.line_step(tmp_path)

@@ -1,7 +1,7 @@
 # ============================================================================
 # transient.py: figures of the transient benches
 # ============================================================================
-"""Settling, undershoot, start-up, ringing and average current from transient tables."""
+"""Settling, undershoot, overshoot, line steps, start-up, ringing and average current from transient tables."""
 
 import os
 import sys
@@ -11,9 +11,14 @@ from tools.measure.wrdata import MeasureError, check_log, read_table
 
 # load step bench timing (seconds), shared with benches/load_step.sp
 STEP_UP = 2e-6
-STEP_DOWN = 9e-6
-STEP_END = 16e-6
+STEP_DOWN = 43e-6
+STEP_END = 84e-6
 EDGE = 1e-6
+
+# line step bench timing (seconds), shared with benches/line_step.sp
+LINE_UP = 10e-6
+LINE_DOWN = 40e-6
+LINE_END = 70e-6
 
 # enable edge of the wake-up bench, shared with benches/wakeup.sp
 WAKE_EN = 10e-6
@@ -74,6 +79,18 @@ def undershoot(time, values, before, start, stop):
     return level - min(v for _, v in _window(time, values, start, stop))
 
 
+def overshoot(time, values, start, stop, final_span):
+    """Peak over [start, stop] above the mean of the last final_span seconds before stop."""
+    final = mean(time, values, stop - final_span, stop)
+    return max(v for _, v in _window(time, values, start, stop)) - final
+
+
+def deviation(time, values, before, start, stop):
+    """Largest distance, either sign, from the value held at time before, over [start, stop]."""
+    level = mean(time, values, before - 0.2e-6, before)
+    return max(abs(v - level) for _, v in _window(time, values, start, stop))
+
+
 def ringing_ratio(time, values, step, stop):
     """Peak-to-peak in the last quarter of the window over the peak excursion after the step.
 
@@ -96,8 +113,7 @@ def load_step(folder):
     time, vout = table["time"], table["v(vout)"]
     figures = {
         "undershoot_mv": undershoot(time, vout, STEP_UP, STEP_UP, STEP_DOWN) * 1e3,
-        "overshoot_mv": (max(v for _, v in _window(time, vout, STEP_DOWN, STEP_END))
-                         - mean(time, vout, STEP_END - 1e-6, STEP_END)) * 1e3,
+        "overshoot_mv": overshoot(time, vout, STEP_DOWN, STEP_END, 1e-6) * 1e3,
     }
     try:
         settle_up = settle_time(time, vout, STEP_UP, STEP_DOWN, 0.01, 1e-6)
@@ -107,6 +123,23 @@ def load_step(folder):
     else:
         figures["settle_us"] = max(settle_up, settle_down) * 1e6
     return figures
+
+
+def line_step(folder):
+    """Output deviation over both input edges, and the peak currents of the slew assist into ea."""
+    table = read_table(folder / "tran.dat")
+    time, vout = table["time"], table["v(vout)"]
+    for name in ("push", "pull"):
+        if name not in table:
+            raise MeasureError(f"{folder / 'tran.dat'}: no column {name}")
+    rise = deviation(time, vout, LINE_UP, LINE_UP, LINE_DOWN)
+    fall = deviation(time, vout, LINE_DOWN, LINE_DOWN, LINE_END)
+    # the first microsecond holds the start from the operating point, not the assist
+    return {
+        "line_step_mv": max(rise, fall) * 1e3,
+        "push_peak_ua": max(v for _, v in _window(time, table["push"], 1e-6, LINE_END)) * 1e6,
+        "pull_peak_ua": max(v for _, v in _window(time, table["pull"], 1e-6, LINE_END)) * 1e6,
+    }
 
 
 def startup(folder):
@@ -159,7 +192,7 @@ def wakeup(folder):
     }
 
 
-BENCHES = {"wakeup": wakeup, "load_step": load_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
+BENCHES = {"wakeup": wakeup, "load_step": load_step, "line_step": line_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
 
 
 def main(argv):
