@@ -14,7 +14,7 @@ vsup vin 0 {vdd}
 vref vref 0 0.7 ac 1
 
 xbias vin 0 nb pb pc nc 0 vin celer_bias
-xdut  vin 0 vref fb vout gate track nb pc nc ea 0 celer_core
+xdut  vin 0 vref fb vout gate track nb pc nc ea 0 vin celer_core
 xpass vin gate vout track celer_pass
 xdiv  vout fbdc 0 vin 0 0 0 0 vin 0 0 0 vin vin vin vin 0 vin vin vin celer_divider
 iload vout 0 100u

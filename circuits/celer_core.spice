@@ -6,13 +6,13 @@
 .include celer_gain.spice
 .include celer_boost.spice
 
-.subckt celer_core vin vss vref fb vout gate track nb pc nc ea pd
+.subckt celer_core vin vss vref fb vout gate track nb pc nc ea pd pdb
 
 * amplifier, reference on the inverting-loop side
 xea vin vss vref fb ea nodea nb pc nc track celer_ea
 
 * gain stage
-xgain vin vss ea gate nb pd celer_gain
+xgain vin vss ea gate nb pd pdb celer_gain
 
 * slew assist on the amplifier output
 xboost vin vss vref fb vout ea nb celer_boost

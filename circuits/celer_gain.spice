@@ -2,7 +2,7 @@
 * celer_gain.spice    Gain stage M13 and the Vds-matched diode Ma, Mc
 * ============================================================================
 
-.subckt celer_gain vin vss in gate nb pd
+.subckt celer_gain vin vss in gate nb pd pdb
 
 * ----------------------------------------------------------------------------
 * Pull-down
@@ -42,10 +42,12 @@ XMC   gate  vbx   x    x    sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17
 * tt. It is PTAT, which follows the Vsd at which Ma's gds cancels MP's, and
 * holds Ma's Vsd near 0.12 V at 100 uA. A copy of M13 adds a shift that grows
 * with load through the two top segments, so Ma stays saturated at 5 mA.
-* The switch opens the string in power-down, where the gate is at vin. A
-* plain pfet with its bulk at vin stays off at ss_cold, where the gate sits
-* 0.9 V below vin.
-XMSW  sh0   pd    gate gate sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, own nwell on gate: 5 kohm at ss_cold, where the gate is 0.74 V
+* The switch opens the string in power-down, where the gate is at vin. The
+* gate sits anywhere from 0.5 V (ss_cold, 5 mA) to 1.6 V (ff_hot, no load),
+* so the switch is a transmission gate. A pfet with its bulk at vin alone
+* stays off below about 0.9 V.
+XMSW  sh0   pd    gate gate sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, own nwell on gate, for the upper half of the range
+XMSN  sh0   pdb   gate vss  sky130_fd_pr__nfet_01v8  l=0.15  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lower half of the range
 
 XRS1  sh0  sh1  vss  sky130_fd_pr__res_high_po w=0.35 l=52  $ 50 kohm segment, as R1's
 XRS2  sh1  sh2  vss  sky130_fd_pr__res_high_po w=0.35 l=52
@@ -109,18 +111,21 @@ XCF   vbx   vss  sky130_fd_pr__cap_mim_m3_1  w=50  l=50  $ 5 pF
 
 * A falling input or a rising load moves s at once while vbx lags, which
 * would pin x at vin and cut Mc off. The nfet pair trips when vbx stands more
-* than n Ut ln4 (about 45 mV) above s and MF then discharges vbx. Small ripple
-* never reaches that threshold, so it sees only the filter. A pfet pair would
-* need its tail 1.5 V above vss, which ss_cold at 1.65 V does not leave.
+* than n Ut ln4 (about 45 mV) above s, and MF then discharges vbx. Small ripple
+* never reaches that threshold, so it sees only the filter. The pair's output
+* rests high and an inverter drives MF, because the pair's low level is its
+* tail node, 0.5 V above vss at ff_hot, which would leave MF on.
 XMQT  qt    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
-XMQ1  qd    vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
-XMQ2  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
-XMQ3  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQ4  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQ5  trip  s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ1  cmp   vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
+XMQ2  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
+XMQ3  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ4  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ5  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQP  qd    qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror
-XMQO  trip  qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ discharges 5 pF in tens of ns
+XMQO  cmp   qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQI  trip  cmp   vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ inverter
+XMQS  trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, draws only while tripped
+XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=6  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 3 uA, 0.6 V/us on 5 pF, twice the line edge; the pair takes 0.1 us to release, so vbx overshoots s by tens of mV only
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch
 XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

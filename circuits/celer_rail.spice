@@ -10,7 +10,7 @@
 xdrive vin vss pd_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + pd pdb s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 celer_drive
 xbias  vin vss nb pb pc nc pd pdb celer_bias
-xcore  vin vss vref fb vout gcore track nb pc nc ea pd celer_core
+xcore  vin vss vref fb vout gcore track nb pc nc ea pd pdb celer_core
 xpass  vin gpass vout track celer_pass
 xdiv   vout fb vss vin s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 celer_divider
 xclamp vin vss pd pdb ea gcore celer_clamp

@@ -20,7 +20,7 @@ vbx   $vbx_node 0 $vbx_voltage ac 0
 * Blocks under test
 * ---------------------------------------------------------------------------
 xbias vin 0 nb pb pc nc 0 vin celer_bias
-xcore vin 0 vref fb vout gate track nb pc nc ea 0 celer_core
+xcore vin 0 vref fb vout gate track nb pc nc ea 0 vin celer_core
 
 .control
 set num_threads=1
