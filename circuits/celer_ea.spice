@@ -31,6 +31,30 @@ XMTL5  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0
 XMTL6  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
+* Start-up tail
+* ----------------------------------------------------------------------------
+
+* The output ramps at I_tail/(Cc + C1 dv_ea/dv_out) while the pair is fully
+* steered, which half a unit at no load makes 40 us at ss_cold. A side pair
+* on the same inputs adds tail current only while fb stands more than about
+* 40 mV below vref: its vref side carries half of one unit at balance, and
+* only its excess over three quarters of a unit reaches the tail, times four.
+* Four holds the start-up overshoot at ff_hot near 3 %.
+XMSA   sidea   inp    stail  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ side pair, small against the main pair
+XMSB   vin     inn    stail  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST   stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one nb unit
+XMSD   sidea   sidea  vin    vin  sky130_fd_pr__pfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror
+XMSC   excess  sidea  vin    vin  sky130_fd_pr__pfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSK1  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ threshold, three quarter units
+XMSK2  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSK3  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSE   excess  excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ excess diode
+XMSM1  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four copies into the tail
+XMSM2  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM3  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM4  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
 
