@@ -41,7 +41,7 @@ XMC   gate  vbx   x    x    sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17
 * unit through eight res_high_po segments, (8 R/R1) n Ut ln4, about 0.19 V at
 * tt. It is PTAT, which follows the Vsd at which Ma's gds cancels MP's, and
 * holds Ma's Vsd near 0.12 V at 100 uA. A copy of M13 adds a shift that grows
-* with load through the two top segments, so Ma stays saturated at 5 mA.
+* with load through the four top segments, so Ma stays saturated at 5 mA.
 * The switch opens the string in power-down, where the gate is at vin. The
 * gate sits anywhere from 0.5 V (ss_cold, 5 mA) to 1.6 V (ff_hot, no load),
 * so the switch is a transmission gate. A pfet with its bulk at vin alone
@@ -59,7 +59,7 @@ XRS7  sh6  sh7  vss  sky130_fd_pr__res_high_po w=0.35 l=52
 XRS8  sh7  s  vss  sky130_fd_pr__res_high_po w=0.35 l=52
 
 XMSB  s     nb    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one nb unit, 0.48 uA at tt
-XMST  sh2   in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ M13 over 1571, about 2 uA at 5 mA
+XMST  sh4   in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ M13 over 1571, about 2 uA at 5 mA
 
 * Filter, 2 Mohm and 5 pF (10 us). Ripple at 100 kHz reaches vbx at -16 dB.
 
