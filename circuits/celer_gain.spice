@@ -127,6 +127,45 @@ XMQI  trip  cmp   vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as
 XMQS  trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, draws only while tripped
 XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=6  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 3 uA, 0.6 V/us on 5 pF, twice the line edge; the pair takes 0.1 us to release, so vbx overshoots s by tens of mV only
 
+* ----------------------------------------------------------------------------
+* Fast path, low side
+* ----------------------------------------------------------------------------
+
+* At ss_cold and 5 mA s sits near 0.2 V, below the nfet pair's reach, so a
+* pfet pair with the same 1:4 offset drives a second discharge device. Its
+* output rests at vss through the mirror, and a weak sink holds it there
+* where s is too high for the pfet tail.
+XMLB  lb    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
+XMLD  lb    lb    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLT  lt    lb    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tail, 0.12 uA
+XMLS  lo    s     lt   lt   sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on s against four on vbx
+XMLV1 lm    vbx   lt   lt   sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLV2 lm    vbx   lt   lt   sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLV3 lm    vbx   lt   lt   sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLV4 lm    vbx   lt   lt   sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLM  lm    lm    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror
+XMLO  lo    lm    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMLK  lo    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=16  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak hold, a sixteenth of a unit
+XMLF  vbx   lo    vss  vss  sky130_fd_pr__nfet_01v8  l=6  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ as MF
+
+* ----------------------------------------------------------------------------
+* Upward path
+* ----------------------------------------------------------------------------
+
+* After power-down vbx starts from vss while s rises with the gate, and the
+* filter alone leaves vbx 0.3 V low at the end of start-up and still moving
+* the output by 0.1 mV at 80 us. A mirror of the fast path charges vbx
+* while it stands more than about 45 mV below s.
+XMUT  ut    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
+XMU1  up    s     ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on s against four on vbx
+XMU2  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMU3  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMU4  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMU5  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMUP  ud    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror, rests high at up
+XMUO  up    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMUC  vbx   up    vin  vin  sky130_fd_pr__pfet_01v8  l=8  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 1 uA, 0.2 V/us on 5 pF
+
 * Power-down: vbx to vss, so Mc wakes as a closed switch
 XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
