@@ -3,13 +3,18 @@
 # ============================================================================
 
 PYTHON  ?= python3
+comma   := ,
+space   := $(subst ,, )
 CONFIG  := signoff/celer_rail.toml
 CORE_CONFIG := signoff/celer_core.toml
 FROZEN_PSRR      := --schematic --corner tt,ss_cold,ff_hot -j 4
 FROZEN_STABILITY := --schematic --corner tt,ss_cold,ff_hot --at iload=100u --at cload=0,3p,10p,30p,100p -j 4
-BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check wakeup trim
+HELD_CORNERS     := tt ss_cold ff_hot
+BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check wakeup trim wakeup_long
+TYPICAL_BENCHES := $(BENCHES) line_step
+TYPICAL_LEVEL   ?=
 
-.PHONY: all deps gmid typical test pytest signoff pending currents frozen plots clean
+.PHONY: all deps gmid typical test pytest signoff pending currents frozen vbx-held plots clean
 
 all: test
 
@@ -21,11 +26,17 @@ deps:
 gmid: deps
 	$(PYTHON) -m tools.gmid --out build/gmid
 
-# every bench once at the typical corner
-typical: layout cosim
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+# every bench once at the typical corner without mismatch, extracted core unless TYPICAL_LEVEL=--schematic
+typical: cosim $(if $(TYPICAL_LEVEL),,layout)
+	@rm -rf build/typical && mkdir -p build/typical
+	@# signoff sim exits 1 on a missed row as on a failed run, so its output is read instead
+	@for bench in $(TYPICAL_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 $(TYPICAL_LEVEL) -j 2 --out build/typical/$$bench \
+	    > build/typical/$$bench.txt 2>&1; \
+	  echo $$? > build/typical/$$bench.status; \
+	  cat build/typical/$$bench.txt; \
 	done
+	@$(PYTHON) -m tools.typical $(patsubst %,build/typical/%.txt,$(TYPICAL_BENCHES))
 
 # unit tests and tables, then the whole sign-off; the open rows are printed either way
 test: pytest gmid layout cosim
@@ -59,6 +70,28 @@ frozen:
 	  test $$(grep -c "psrr_100k_db=" $$file) -eq 3 && test $$(grep -c "phase_margin_deg=" $$file) -eq 15 \
 	    || { echo "$$file: a run did not print its figures" >&2; exit 1; }; \
 	done
+
+# stability at 5 mA with vbx held at its 100 uA level, against the same runs with the filter live
+vbx-held:
+	rm -rf build/vbx_held && mkdir -p build/vbx_held/tree
+	git ls-files -co --exclude-standard | tar cf - -T - | (cd build/vbx_held/tree && tar xf -)
+	cd build/vbx_held/tree && patch -p1 < benches/vbx_probe.patch
+	-cd build/vbx_held/tree && signoff sim $(CONFIG) stability --schematic --corner $(subst $(space),$(comma),$(HELD_CORNERS)) \
+	  --at iload=100u,5m --at cload=0,100p -j 2 --out ../live > ../live.txt
+	cd build/vbx_held/tree && patch -p1 < benches/vbx_held.patch
+	@# vbx is read from the 100 uA, 100 pF run of each corner and held there at 5 mA
+	@for corner in $(HELD_CORNERS); do \
+	  level=$$(sed -n "s/^stability $$corner cload=100p iload=100u: .*vbx_v=\([-+0-9.eE]*\).*/\1/p" build/vbx_held/live.txt); \
+	  test -n "$$level" || { echo "vbx-held: no vbx level at $$corner" >&2; exit 1; }; \
+	  echo "vbx held at $$level V at $$corner"; \
+	  (cd build/vbx_held/tree && signoff sim $(CONFIG) stability --schematic --corner $$corner \
+	    --at iload=5m --at cload=0,100p --at vbx_held=$$level -j 2 --out ../held_$$corner >> ../held.txt || true); \
+	done
+	@cat build/vbx_held/live.txt build/vbx_held/held.txt
+	@# a missed row exits signoff sim with 1 too, so every run's figures are counted instead
+	@test $$(grep -c "phase_margin_deg=" build/vbx_held/live.txt) -eq 12 \
+	  && test $$(grep -c "phase_margin_deg=" build/vbx_held/held.txt) -eq 6 \
+	  || { echo "vbx-held: a run did not print its figures" >&2; exit 1; }
 
 pending:
 	@echo "---- signoff/pending ----"

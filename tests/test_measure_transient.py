@@ -256,3 +256,51 @@ def test_line_step_garbled_table_fails(tmp_path):
     shutil.copy(cases / "line_step_garbled.dat", tmp_path / "tran.dat")
     with pytest.raises(MeasureError, match="not a number"):
         transient.line_step(tmp_path)
+
+
+# long wake-up: first wake with a 10 % bump, 1 ms power-down, second wake with a 3 % bump 40 us in
+
+def wake_long_table(path, ready_in_pd=False, first_final=1.4):
+    tau = 3e-6
+    enable, down, again = transient.WAKE_EN, transient.PD_AT, transient.WAKE_AGAIN
+    time = grid(1200e-6, 50e-9)
+
+    def vout(t):
+        if t < enable:
+            return 0.0
+        if t < down:
+            bump = 0.14 if enable + 20e-6 <= t < enable + 21e-6 else 0.0
+            return first_final * (1 - math.exp(-(t - enable) / tau)) + bump
+        if t < again:
+            return first_final * math.exp(-(t - down) / 50e-6)
+        bump = 0.042 if again + 40e-6 <= t < again + 41e-6 else 0.0
+        return 1.4 * (1 - math.exp(-(t - again) / tau)) + bump
+
+    def ready(t):
+        if enable + 64e-6 <= t < down + (1e-3 if ready_in_pd else 0.1e-6):
+            return 1.8
+        return 1.8 if t >= again + 64e-6 else 0.0
+
+    write(path / "tran.dat", ["time", "v(vout)", "v(ready)"], [time, [vout(t) for t in time], [ready(t) for t in time]])
+
+
+def test_wakeup_long_measures_the_second_wake(tmp_path):
+    wake_long_table(tmp_path)
+    figures = transient.wakeup_long(tmp_path)
+    assert figures["wake_overshoot_pct"] == pytest.approx(3.0, rel=0.01)
+    assert figures["wake_us"] == pytest.approx(41.0, abs=0.1)
+    assert figures["ready_us"] == pytest.approx(64.0, abs=0.1)
+    assert figures["ready_margin_us"] == pytest.approx(64.0 - 41.0, abs=0.2)
+    assert figures["vout_pd_end_v"] == pytest.approx(1.4 * math.exp(-1e-3 / 50e-6), abs=1e-6)
+
+
+def test_wakeup_long_ready_held_through_power_down_fails(tmp_path):
+    wake_long_table(tmp_path, ready_in_pd=True)
+    with pytest.raises(MeasureError, match="before enable"):
+        transient.wakeup_long(tmp_path)
+
+
+def test_wakeup_long_without_a_first_wake_fails(tmp_path):
+    wake_long_table(tmp_path, first_final=0.3)
+    with pytest.raises(MeasureError, match="first wake failed"):
+        transient.wakeup_long(tmp_path)

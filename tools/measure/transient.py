@@ -23,6 +23,10 @@ LINE_END = 70e-6
 # enable edge of the wake-up bench, shared with benches/wakeup.sp
 WAKE_EN = 10e-6
 
+# power-down and second enable of the long wake-up bench, shared with benches/wakeup_long.sp
+PD_AT = 100e-6
+WAKE_AGAIN = 1100e-6
+
 # small-step bench timing, shared with benches/ringing.sp
 RING_STEP = 1e-6
 RING_END = 4e-6
@@ -168,10 +172,11 @@ def quiescent(folder):
     return {"iq_ua": mean(time, table["isup"], time[-1] - 10e-6, time[-1]) * 1e6}
 
 
-def wakeup(folder):
-    """Enable to output within 1 %, enable to ready, and the supply current in power-down."""
-    table = read_table(folder / "tran.dat")
-    time, vout, ready = table["time"], table["v(vout)"], table["v(ready)"]
+def wake_figures(time, vout, ready, enable, quiet_from):
+    """Enable to output within 1 %, enable to ready, and overshoot, for the enable edge at time enable.
+
+    ready must be low from quiet_from up to the enable edge.
+    """
     stop = time[-1]
     final = mean(time, vout, stop - 5e-6, stop)
     if final < 1.0:
@@ -179,20 +184,42 @@ def wakeup(folder):
     high = max(ready)
     if high < 1.0:
         raise MeasureError("ready never rose")
-    if max(v for _, v in _window(time, ready, 0.0, WAKE_EN)) > 0.5 * high:
+    if max(v for _, v in _window(time, ready, quiet_from, enable)) > 0.5 * high:
         raise MeasureError("ready was high before enable")
-    wake = settle_time(time, vout, WAKE_EN, stop, 0.01, 5e-6)
-    ready_at = first_crossing(time, ready, 0.5 * high, WAKE_EN) - WAKE_EN
+    wake = settle_time(time, vout, enable, stop, 0.01, 5e-6)
+    ready_at = first_crossing(time, ready, 0.5 * high, enable) - enable
+    peak = max(v for _, v in _window(time, vout, enable, stop))
     return {
         "wake_us": wake * 1e6,
         "ready_us": ready_at * 1e6,
         "ready_margin_us": (ready_at - wake) * 1e6,
-        "wake_overshoot_pct": max(0.0, (max(vout) - final) / final * 100),
-        "iq_pd_ua": mean(time, table["isup"], WAKE_EN - 4e-6, WAKE_EN - 1e-6) * 1e6,
+        "wake_overshoot_pct": max(0.0, (peak - final) / final * 100),
     }
 
 
-BENCHES = {"wakeup": wakeup, "load_step": load_step, "line_step": line_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
+def wakeup(folder):
+    """Wake-up figures from enable with the supply up, and the supply current in power-down."""
+    table = read_table(folder / "tran.dat")
+    time = table["time"]
+    figures = wake_figures(time, table["v(vout)"], table["v(ready)"], WAKE_EN, 0.0)
+    figures["iq_pd_ua"] = mean(time, table["isup"], WAKE_EN - 4e-6, WAKE_EN - 1e-6) * 1e6
+    return figures
+
+
+def wakeup_long(folder):
+    """Wake-up figures of the second enable, after the settled regulator spent 1 ms powered down."""
+    table = read_table(folder / "tran.dat")
+    time, vout = table["time"], table["v(vout)"]
+    before = mean(time, vout, PD_AT - 5e-6, PD_AT)
+    if before < 1.0:
+        raise MeasureError(f"the output stands at {before:.3f} V before power-down: the first wake failed")
+    # ready must fall with enable, so it is checked low from 2 us into power-down
+    figures = wake_figures(time, vout, table["v(ready)"], WAKE_AGAIN, PD_AT + 2e-6)
+    figures["vout_pd_end_v"] = mean(time, vout, WAKE_AGAIN - 5e-6, WAKE_AGAIN)
+    return figures
+
+
+BENCHES = {"wakeup": wakeup, "wakeup_long": wakeup_long, "load_step": load_step, "line_step": line_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
 
 
 def main(argv):

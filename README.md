@@ -130,7 +130,10 @@ each fault found in the plan with the test or run that covers it.
 These make targets cover the work:
 
 - `make typical` draws the core and runs every bench once at the typical
-  corner through `signoff sim`, printing its figures.
+  corner through `signoff sim`, printing its figures, then lists the rows
+  missed. It fails only where a bench could not run or printed no figures.
+  `make typical TYPICAL_LEVEL=--schematic` runs the schematic core and needs
+  no layout.
 - `make test` installs the Python packages that the scripts import, runs the
   unit tests, rebuilds the gm/ID tables, draws the core
   (`build/layout/celer_core.gds`), runs `signoff run signoff/celer_rail.toml`
@@ -143,6 +146,9 @@ These make targets cover the work:
   corner (schematic only, because it reads device currents by name).
 - `make frozen` runs psrr and stability at 100 uA with the tracking feeds
   frozen, beside the same runs with them live.
+- `make vbx-held` runs stability at 5 mA, 0 and 100 pF, at every corner
+  with the cascode bias vbx held at its 100 uA level (schematic), beside the
+  same runs with the filter live. It is kept out of CI.
 - `make logic` runs the controller's self-checking testbench and reset test
   in Icarus, `make cosim` builds the controller for ngspice's d_cosim
   (`build/logic/celer_ctrl_cosim.vvp`, which the wake-up bench loads), and
@@ -180,7 +186,7 @@ budget is 30 minutes for CI.
 | Folder | Content |
 |---|---|
 | `circuits/` | the blocks, hand-written SPICE |
-| `benches/` | one ngspice deck a bench, the model's block decks in `benches/model/`, and the run patch of `make frozen` |
+| `benches/` | one ngspice deck a bench, the model's block decks in `benches/model/`, and the run patches of `make frozen` and `make vbx-held` |
 | `layout/` | the layout script of celer_core and its PNG renderer |
 | `tools/gmid/` | gm/ID sweep, extraction and lookup, with the committed tables |
 | `tools/measure/` | figures of the benches: loop gain by double injection, transients, bias start-up, operating-point check |
@@ -188,6 +194,7 @@ budget is 30 minutes for CI.
 | `tools/model/` | the Python model, its block runs and its command bench |
 | `tools/logic/` | the controller's testbench driver and co-simulation check |
 | `tools/plots/` | the datasheet's curves |
+| `tools/typical.py` | the summary of `make typical`: rows missed and benches failed |
 | `logic/` | celer_ctrl (SystemVerilog), its testbench and d_cosim wrapper |
 | `flow/` | the controller's OpenROAD configuration, constraints and driver |
 | `tests/` | unit tests; own inputs in `tests/cases/`, planted faults in `tests/faults/` |
