@@ -13,16 +13,32 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 iload vout 0 {iload}
 cload vout 0 100p
 
+* ----------------------------------------------------------------------------
+* Copies of the assist's output devices
+* ----------------------------------------------------------------------------
+
+* An extracted core renumbers its devices, so the push and pull currents are
+* read from copies of the output devices of celer_boost (same sizes) whose
+* terminals follow the inner nets dq, pm, nd and ea through ideal buffers,
+* which draw nothing from the regulator. Only the channel current is read.
+epg  pushg  0 x1.xrail.xcore.xboost.dq 0 1
+epm  pushm  0 x1.xrail.xcore.xboost.pm 0 1
+epd  pushd  0 x1.xrail.ea 0 1
+xpush pushd pushg pushm vin sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+
+eng  pullg  0 x1.xrail.xcore.xboost.nd 0 1
+end  pulld  0 x1.xrail.ea 0 1
+xpull pulld pullg 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* output currents of the slew assist into ea, schematic device names
-save vout @m.x1.xrail.xcore.xboost.xmpush.msky130_fd_pr__pfet_01v8[id] @m.x1.xrail.xcore.xboost.xmpull.msky130_fd_pr__nfet_01v8[id]
+save vout @m.xpush.msky130_fd_pr__pfet_01v8[id] @m.xpull.msky130_fd_pr__nfet_01v8[id]
 op
 tran 5n 70u 0 5n
-let push = @m.x1.xrail.xcore.xboost.xmpush.msky130_fd_pr__pfet_01v8[id]
-let pull = @m.x1.xrail.xcore.xboost.xmpull.msky130_fd_pr__nfet_01v8[id]
+let push = @m.xpush.msky130_fd_pr__pfet_01v8[id]
+let pull = @m.xpull.msky130_fd_pr__nfet_01v8[id]
 wrdata tran.dat v(vout) push pull
 .endc
 .end

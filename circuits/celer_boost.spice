@@ -73,10 +73,14 @@ XMSP   xp     fb     vss    vss   sky130_fd_pr__nfet_01v8  w=8 l=2 nf=4 ad=1.16 
 * Push mirror
 * ----------------------------------------------------------------------------
 
-* Gain 100. The threshold sources hold dq at vin at rest, so the output
-* carries only leakage (about 10 nA at ff_hot).
-XMPDP  dq     dq     vin    vin   sky130_fd_pr__pfet_01v8  w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPUSH ea     dq     vin    vin   sky130_fd_pr__pfet_01v8  w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* Gain 100. The threshold sources hold dq at vin at rest. Each side is a
+* stack of two equal devices. A single W 100 output passed 10 nA into ea at
+* ff_hot, where dq rests about 30 mV below vin, and that current followed vin
+* through DIBL and took about 10 dB off the DC rejection at 100 uA.
+XMPDA  dqm    dq     vin    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one diode unit
+XMPDP  dq     dq     dqm    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPUA  pm     dq     vin    vin   sky130_fd_pr__pfet_01v8  w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ a hundred diode units; W 50 keeps dq's load that of the single W 100 output
+XMPUSH ea     dq     pm     vin   sky130_fd_pr__pfet_01v8  w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * ----------------------------------------------------------------------------
 * Pull, rate detector
@@ -101,8 +105,11 @@ XMTNT  dn     pt     vin    vin   sky130_fd_pr__pfet_01v8  w=4 l=4 nf=8 ad=0.58 
 * ----------------------------------------------------------------------------
 
 * Gain 30. The sub-unit keeper holds nd at vss against coupling from ea.
-XMPDN  dn     dn     vin    vin   sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPON  nd     dn     vin    vin   sky130_fd_pr__pfet_01v8  w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The pfets are 0.5 um long because at L 0.15 XMPON leaked 0.1 uA from vin
+* into nd at ff_hot, which lifted nd 0.13 V and made XMPULL's current follow
+* vin, costing another 10 dB of DC rejection.
+XMPDN  dn     dn     vin    vin   sky130_fd_pr__pfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPON  nd     dn     vin    vin   sky130_fd_pr__pfet_01v8  w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMKN   nd     nb     vss    vss   sky130_fd_pr__nfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNDN  nd     nd     vss    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPULL ea     nd     vss    vss   sky130_fd_pr__nfet_01v8  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

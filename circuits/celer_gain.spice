@@ -110,22 +110,31 @@ XCF   vbx   vss  sky130_fd_pr__cap_mim_m3_1  w=50  l=50  $ 5 pF
 * ----------------------------------------------------------------------------
 
 * A falling input or a rising load moves s at once while vbx lags, which
-* would pin x at vin and cut Mc off. The nfet pair trips when vbx stands more
-* than n Ut ln4 (about 45 mV) above s, and MF then discharges vbx. Small ripple
-* never reaches that threshold, so it sees only the filter. The pair's output
-* rests high and an inverter drives MF, because the pair's low level is its
-* tail node, 0.5 V above vss at ff_hot, which would leave MF on.
+* would pin x at vin and cut Mc off. The clamp is proportional. The pair
+* compares vbx with s, and only the vbx-side current, mirrored six times, in
+* excess of two tail currents reaches the diode MQD, which MF copies twenty
+* times. The excess starts near n Ut ln2 (about 25 mV) above s, and on a fall
+* of 0.3 V/us vbx is held 50 to 60 mV above s (tt). At rest the sink holds
+* trip near vss, so no current flows through the filter and small ripple
+* sees only the filter.
 XMQT  qt    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
-XMQ1  cmp   vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
-XMQ2  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
-XMQ3  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQ4  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQ5  qd    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQP  qd    qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror
-XMQO  cmp   qd    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQI  trip  cmp   vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ inverter
-XMQS  trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, draws only while tripped
-XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=6  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 3 uA, 0.6 V/us on 5 pF, twice the line edge; the pair takes 0.1 us to release, so vbx overshoots s by tens of mV only
+XMQ1  qv    vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
+XMQ2  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
+XMQ3  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ4  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQ5  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQP  qv    qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror, six to one
+XMQR  qs    qs    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matches XMQP, so both drains sit alike
+XMQO1 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO2 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO3 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO4 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO5 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQO6 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQS1 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ threshold, two tail currents
+XMQS2 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQD  trip  trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ short, so trip carries little charge
+XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.5  w=8.4  nf=2  ad=1.22  as=2.44  pd=9.68  ps=19.36  $ twenty MQD units, up to 10 uA
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch
 XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
