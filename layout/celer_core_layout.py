@@ -368,7 +368,7 @@ def rows(cells, geometry, width):
 GROUPS = {
     "pair":   r"xea/XMI[AB]\d+",
     "topsrc": r"xea/XMP[ABD]\d+",
-    "units":  r"xea/XM(T[BFL]|D[BFLZT])\d+",
+    "units":  r"xea/XM(T[FL]|D[BFLZT])\d+",
     "track":  r"xea/XMCT",
     "casc":   r"xea/XMC[AB]",
     "mirror": r"xea/XMM[AB]",
@@ -378,8 +378,8 @@ GROUPS = {
     "mc":     r"xgain/XMC",
     "cc":     r"/xcc",
 }
-REGIONS = {"xgain": "bias", "xboost": "assist"}
-KINDS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "res_high_po", "cap_mim_m3_1")
+REGIONS = {"xgain": "bias", "xboost": "assist", "xea": "assist"}
+KINDS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "res_high_po", "cap_mim_m3_1")
 
 
 def group_of(device):
@@ -436,7 +436,7 @@ def build_levels(groups):
     # diode branch: base units about the feed and limit, dead zone at the end
     diode = [ptop, nb, vss, nb, ptop, tracked, xdiode, nb, vss, nb, ptop, nb, vss, nb, tracked]
     unit_sides = {tracked: "top", nb: "bottom"}
-    feed_devices = pick("units", r"xea/XM(T[BFL]|DT)\d+")
+    feed_devices = pick("units", r"xea/XM(T[FL]|DT)\d+")
     diode_devices = pick("units", r"xea/XMD[BFLZ]\d+")
 
     m13 = plain_cells(f"{TOP}_m13_", by["m13"], rows=3, parts=4)
