@@ -33,13 +33,19 @@ XMPT   pt     pt     vin    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=4 nf=1 ad=0.1
 * sub-unit of rest current. Its gate vbp is a stack of two diodes, so sp rests
 * about n Ut ln4 below one diode drop above vss and the sink keeps its
 * headroom. Current beyond the threshold (one sub-unit plus pf's share)
-* reaches the diode of the push mirror: the push starts near 1.5 V/us of fall.
-XCP    sp     vout   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+* reaches the diode of the push mirror: the push starts near 0.3 V/us of fall.
+XCP    sp     vout   sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: the capacitor current is the detector signal, and 0.2 pF gave too little of it over the drawn wiring
 XMRQS  vbp    pr     vin    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRQA  vbp    vbp    rq     vss   sky130_fd_pr__nfet_01v8  w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74  $ four MDQ units
 XMRQB  rq     rq     vss    vss   sky130_fd_pr__nfet_01v8  w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
 XMDQ   dq     vbp    sp     vss   sky130_fd_pr__nfet_01v8  w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSQ   sp     nb     vss    vss   sky130_fd_pr__nfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ rest current, one sub-unit
+* sp starts at vss and must rise to its rest level once vbp is up. Through MDQ
+* alone that charge would come from dq and fire the push during start-up
+* (17.6 % overshoot at ss, -40 C, 1.65 V with passives low). MSU, a quarter of
+* MDQ's strength, lends it from vin; it takes about a fifth of the detector's
+* signal on a falling output.
+XMSU   vin    vbp    sp     vss   sky130_fd_pr__nfet_01v8  w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge of sp, quarter of MDQ
 XMTQB  dq     pr     vin    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ threshold
 XMTQF  dq     pf     vin    vin   sky130_fd_pr__pfet_01v8  w=1 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16  $ threshold, twice pf
 

@@ -46,7 +46,7 @@ XMC   gate  vbx   x    x    sky130_fd_pr__pfet_01v8  l=0.18  w=120  nf=24  ad=17
 * gate sits anywhere from 0.5 V (ss_cold, 5 mA) to 1.6 V (ff_hot, no load),
 * so the switch is a transmission gate. A pfet with its bulk at vin alone
 * stays off below about 0.9 V.
-XMSW  sh0   pd    gate gate sky130_fd_pr__pfet_01v8_lvt  l=0.35  w=8  nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ lvt, own nwell on gate, for the upper half of the range
+XMSW  sh0   pd    gate gate sky130_fd_pr__pfet_01v8_lvt  l=1  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lvt, own nwell on gate, for the upper half of the range; L 1 holds its leakage in power-down near 0.1 uA at ff_hot
 XMSN  sh0   pdb   gate vss  sky130_fd_pr__nfet_01v8  l=0.15  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lower half of the range
 
 XRS1  sh0  sh1  vss  sky130_fd_pr__res_high_po w=0.35 l=52  $ 50 kohm segment, as R1's
@@ -58,8 +58,8 @@ XRS6  sh5  sh6  vss  sky130_fd_pr__res_high_po w=0.35 l=52
 XRS7  sh6  sh7  vss  sky130_fd_pr__res_high_po w=0.35 l=52
 XRS8  sh7  s  vss  sky130_fd_pr__res_high_po w=0.35 l=52
 
-XMSB  s     nb    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one nb unit, 0.48 uA at tt
-XMST  sh4   in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ M13 over 1571, about 2 uA at 5 mA
+XMSB  s     nb    vss  vss  sky130_fd_pr__nfet_01v8  l=2  w=1.6  nf=1  ad=0.464  as=0.464  pd=3.78  ps=3.78  $ 0.8 of an nb unit, 0.38 uA at tt: the null of the extracted core
+XMST  sh4   in    vss  vss  sky130_fd_pr__nfet_01v8  l=5  w=0.84  nf=1  ad=0.24  as=0.24  pd=2.26  ps=2.26  $ M13 over 786, about 4 uA at 5 mA: Ma keeps about 0.3 V at 5 mA for a 0.3 V fall of vin
 
 * Filter, 2 Mohm and 5 pF (10 us). Ripple at 100 kHz reaches vbx at -16 dB.
 
@@ -117,7 +117,7 @@ XCF   vbx   vss  sky130_fd_pr__cap_mim_m3_1  w=50  l=50  $ 5 pF
 * of 0.3 V/us vbx is held 50 to 60 mV above s (tt). At rest the sink holds
 * trip near vss, so no current flows through the filter and small ripple
 * sees only the filter.
-XMQT  qt    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ quarter nb unit, 0.12 uA
+XMQT  qt    nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one nb unit, 0.48 uA: the drawn wiring loads trip and the pair's nodes
 XMQ1  qv    vbx   qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one unit on vbx against four on s
 XMQ2  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ lvt keeps qt 0.2 V up at ss_cold
 XMQ3  qs    s     qt   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -131,8 +131,8 @@ XMQO3 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as
 XMQO4 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQO5 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMQO6 trip  qv    vin  vin  sky130_fd_pr__pfet_01v8  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMQS1 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ threshold, two tail currents
-XMQS2 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMQS1 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ threshold, two tail currents
+XMQS2 trip  nb    vss  vss  sky130_fd_pr__nfet_01v8  l=4  w=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMQD  trip  trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.5  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ short, so trip carries little charge
 XMF   vbx   trip  vss  vss  sky130_fd_pr__nfet_01v8  l=0.5  w=8.4  nf=2  ad=1.22  as=2.44  pd=9.68  ps=19.36  $ twenty MQD units, up to 10 uA
 
@@ -174,6 +174,7 @@ XMU5  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29
 XMUP  ud    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror, rests high at up
 XMUO  up    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMUC  vbx   up    vin  vin  sky130_fd_pr__pfet_01v8  l=8  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 1 uA, 0.2 V/us on 5 pF
+XMUQ  up    pdb   vin  vin  sky130_fd_pr__pfet_01v8  l=0.15  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ off in power-down, where the pair has no tail and up would float low against the clamp
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch
 XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

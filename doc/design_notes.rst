@@ -322,6 +322,132 @@ bench, and the input bridge uses one threshold at half the supply. ``ready``
 then rises exactly 64 periods after enable (63.5 us at every corner,
 clean-clone run).
 
+1.17 Shift string open at ss_cold with a pfet switch
+---------------------------------------------------
+
+The cascode bias vbx hangs from the gate through the shift string, which a
+switch opens in power-down. A pfet switch with its bulk at vin left the string
+open whenever the gate sat below about 0.9 V, which happens at ss_cold and
+5 mA, where the gate rests near 0.5 V.
+
+*Cause.* A pfet conducts only while its source, here the gate node, sits a
+threshold above its gate (vss when enabled), and body effect with the bulk at
+vin raised that threshold further.
+
+*Fix.* A transmission gate: an lvt pfet in its own nwell tied to the gate node
+for the upper half of the range and an nfet driven from pdb for the lower half
+(XMSW, XMSN in celer_gain).
+
+1.18 Fast path out of reach of s at ss_cold and 5 mA
+----------------------------------------------------
+
+The downward path of vbx compares vbx with the shift node s in an nfet pair.
+At ss_cold and 5 mA, s sits near 0.2 V, and the pair's tail had no headroom, so
+the path could not fire there.
+
+*Cause.* The common mode of the comparison follows the gate down with load;
+an nfet pair needs its input a Vgs above a working tail.
+
+*Fix.* lvt devices in the nfet pair, which keep its tail about 0.2 V up at
+ss_cold, and a second pair of pfets with the same 1:4 offset that drives its
+own discharge device where s is too low for the nfet pair ("Fast path, low
+side" in celer_gain).
+
+1.19 Comparator fast path overshot
+----------------------------------
+
+The first fast path switched its discharge device fully on once vbx stood a
+fixed offset above s, and fully off below it. On input and load edges it
+discharged vbx in bursts, and the output overshot on the edges that it was
+meant to protect.
+
+*Cause.* An on-off discharge has no level at which it eases off short of s,
+so each burst overshot and the 10 us filter set the recovery.
+
+*Fix.* A proportional clamp: only the pair's vbx-side current in excess of two
+tail currents reaches the discharge mirror, so the sink grows with the excess
+and vanishes about 25 mV above s.
+
+1.20 Slew assist cost DC rejection
+----------------------------------
+
+With the first output stage of celer_boost the DC rejection at 100 uA fell at
+ff_hot.
+
+*Cause.* The push output's leakage from vin into ``ea``, the amplifier's
+high-impedance output, follows the input.
+
+*Fix.* The push is two stacked devices (XMPUA, XMPUSH) of the same size and
+the pull mirror is longer (L 0.5). The DC rejection at 100 uA now reads
+64.5 dB at ff_hot (psrr, extracted core, single run at ff_hot), over its
+50 dB limit.
+
+1.21 Level push fired during start-up
+-------------------------------------
+
+With the level detector's series device taken from nb, the push fired as the
+bias came up during start-up, before its coupling capacitor had charged to its
+rest level, and the output overshot by 8 to 16 %.
+
+*Cause.* nb rises with the bias, long before the output and the detector's
+capacitor settle.
+
+*Fix.* The series device XMSP takes its gate from fb, so it stays off until
+the output is near regulation (comment beside XMSP in celer_boost).
+
+1.22 Line step hung on the extracted core
+-----------------------------------------
+
+The line-step bench ran for more than 9 minutes at ss_cold with the extracted
+core, after its operating point had failed with a singular matrix at
+``x1.xrail.xcore.xboost.dq``.
+
+*Cause.* The bench copies the assist's output devices from the assist's own
+nodes, named by the schematic's hierarchy. In the extracted core the same node
+is ``xboost_dq``, so the bench made a new floating node.
+
+*Fix.* Both names are tied to ground through 1 Tohm and the bench reads their
+sum. The push gate rests within a threshold or two of vin, so the
+measurement (tools/measure/transient.py, line_step) fails when that node reads
+below 0.1 V at rest, that is when neither name was found. A test covers that
+case.
+
+1.23 Extraction moved the rejection null
+----------------------------------------
+
+The first extraction of the cascoded diode gave 30.1 / 29.2 / 30.1 dB at
+100 kHz (tt / ss_cold / ff_hot) against 34.5 / 34.0 / 33.9 dB on the
+schematic (psrr, single runs at each corner, extracted and ``--schematic``),
+and 12.0 / 10.7 / 13.7 dB at 1 MHz against 24.9 / 21.7 / 27.7 dB.
+
+*Cause.* Supply ripple reaches ``ea``, M13's gate, through the drawn
+capacitance from ``ea`` to ``gate`` (122 fF) and to vin (38 fF), and M13
+turns it into gate current. Removing the extracted capacitors net by net from
+the tt run restored 4.7 dB with those of ``ea`` and 2.6 dB with the one to
+``gate`` alone; adding 122 fF and 38 fF to the schematic cost it 3.4 dB at each
+corner.
+
+*Fix.* The cancellation is set on the extracted core: the shift sink XMSB is
+0.8 of an nb unit (W 1.6 against the unit's 2, same L), which puts the
+extracted null at 50.2 / 54.5 / 43.2 dB (Section 5.2).
+
+1.24 Supply current in power-down over its row
+-----------------------------------------------
+
+With the upward path and the transmission-gate switch in the gain stage, the
+supply current in power-down read 1.24 uA at ff_hot against the 1 uA of
+``iq_power_down`` (wakeup, single run at ff_hot, extracted core).
+
+*Cause.* In power-down the upward path's pair has no tail, so its output
+``up`` floated low and XMUC charged vbx against the clamp XMPD (0.5 to 1.1 uA
+through XMPD), and the lvt switch (W 8, L 0.35) leaked 0.6 uA into the string
+with its gate at vin. The operating point in power-down, device by device,
+showed both.
+
+*Fix.* XMUQ holds ``up`` at vin in power-down, and the switch is W 2, L 1,
+whose on-resistance still adds little to the shift. The same run reads
+0.66 uA, most of it the bias's start-up stack and the switch drivers.
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 
@@ -579,3 +705,146 @@ the DC spread
 grows to 37.7 dB at ss with passives low and 1.65 V, where the rejection at
 100 uA rises to 93.4 dB while that at 5 mA falls to 55.7 dB. These crossing
 figures stand in the pending list under the rows they miss.
+
+5. Vds-matched diode and slew assist
+====================================
+
+5.1 Circuit
+-----------
+
+The gain stage's diode is Ma (five units, each an exact copy of MP's unit)
+with a cascode Mc inside it: Ma's drain is the node x, Mc runs from x to
+``gate`` in its own nwell on x, and its gate is vbx. vbx is the gate less a
+shift, filtered by 2 Mohm of res_high_po and a 5 pF MIM (10 us). The shift is a
+fixed part, 0.8 of an nb unit through eight 50 kohm segments, and a part that
+grows with load, a copy of M13 at 1/786 of its size sinking from the fourth
+segment. A proportional clamp (an nfet pair with a 1:4 offset, one nb unit of
+tail) discharges vbx when it stands more than about 25 mV above the shift
+node s; a pfet pair does the same where s is too low for the nfet pair, and a
+third pair charges vbx when it stands about 45 mV below s. In power-down the
+string is opened and vbx is clamped to vss. A series 1 kohm and 6 pF from the
+gate to vin damps the gate above a few MHz. M13 is W 858, L 6.5 and Cc is
+3.5 pF.
+
+celer_boost adds a class-B push into ``ea`` from a common-gate detector whose
+source takes vout through a 1 pF MIM (the rate push), a level push from a
+replica-referred detector enabled from fb, and a rate pull, every detector
+referred to vss and every current a copy of an nb sub-unit. Its rest current
+is about 1 uA. The amplifier gained a start-up tail from a side pair.
+
+The figures in this section are from single-bench runs
+(``signoff sim signoff/celer_rail.toml BENCH --corner CORNER``) with the core
+extracted unless ``--schematic`` is named, or from scratch runs of the same
+decks with one device edited in the extracted netlist, named as such.
+
+5.2 Where the cancellation sits
+-------------------------------
+
+The cancellation has one null in the fixed shift. Edits of XMSB's width in
+the extracted netlist (psrr at each corner, 100 uA, 100 pF, before the fast
+path's tail and the load-tracked sink were raised) gave the rejection at
+100 kHz below. One nb unit is W 2.
+
+======  =========================
+XMSB W  tt / ss_cold / ff_hot (dB)
+======  =========================
+1.4     27.9 / 26.4 / 27.5
+1.5     36.6 / 34.2 / 35.3
+1.55    44.8 / 40.9 / 40.6
+1.6     50.2 / 54.5 / 43.2
+1.65    41.2 / 42.5 / 39.9
+1.7     37.2 / 37.4 / 36.8
+1.85    32.2 / 31.6 / 32.2
+2.0     30.1 / 29.2 / 30.1
+======  =========================
+
+The window for 30 dB is about -10 to +15 % of the fixed shift current around
+W 1.6, which is the value in the circuit. The null moved from W 2 on the
+schematic to W 1.6 with the drawn capacitance on ``ea`` (note 1.23).
+
+5.3 Attempts on the rows still missed
+-------------------------------------
+
+psrr_100k_mismatch, at least 30 dB over 30 samples a corner:
+
+1. XMSB one nb unit, schematic, psrr at the three corners with 30 samples:
+   15.5 dB at ss_cold (sample 10), 20.6 dB at tt, 23.5 dB at ff_hot; 13 of 90
+   samples below 30 dB.
+2. XMSB 0.8 unit at the extracted null, ss_cold with 30 samples: 11.1 dB
+   (sample 10), 10 of 30 below 30 dB, while the nominal run reads 54.5 dB.
+3. XMSB as a composite of 20 units (four wide, five in series), ss_cold with
+   30 samples: 14.1 dB (sample 10), 6 of 30 below 30 dB. The stack copied
+   10 to 30 % less current than its W/L, more at ff_hot, which moved the
+   nominal figures off the null (39.4 / 46.0 / 30.1 dB), and the core grew by
+   2000 um2, so it was not kept.
+
+In sample 10 nb sits 19 mV below its nominal level and the string carries
+35 % less current, with XMSB's own mismatch cut five times in attempt 3. The
+shift current follows nb, whose diode in celer_bias is one W 2, L 2 unit, so
+the lever is the area of the bias reference, which also sets the no-load
+error and the DC spread. The row stays pending with attempt 2's design.
+
+load_undershoot, at most 300 mV:
+
+1. Proportional clamp and stacked push, schematic: 552 / 601 / 517 mV
+   (tt / ss_cold / ff_hot).
+2. The same circuit extracted, with the shift at the null: 1865 / 1773 /
+   1713 mV. Removing the extracted capacitors of the assist and of the gain
+   stage's own nets in the tt run gave 710 mV, and those of the push mirror's
+   gate dq alone (172 fF) 1250 mV. The push is set by the detector's
+   capacitor current C dvout/dt, which the wiring on dq delays. Doubling the
+   pitch of the side column's tracks cut dq to 144 fF and the undershoot to
+   1541 mV at tt, at 79849 um2 of core, and was not kept.
+3. The detector's capacitor from 0.2 to 1 pF: 789 / 710 / 870 mV. Edits of
+   the extracted netlist at tt gave 1319, 1095, 789, 577 and 532 mV for 0.4,
+   0.6, 1, 2 and 4 pF, and in every case the output then rises to within
+   5 mV of vin at about 5 MHz while x stands at vin (R4-2). 1 pF is kept.
+4. The fast path's tail from a quarter to one nb unit: 672 / 710 / 683 mV;
+   with the load-tracked sink doubled (line_step, below): 672 / 710 / 679 mV.
+
+The row stays pending at 672 / 710 / 679 mV. The loop passes through ``ea``,
+which carries M13's 31 pF, so the push must deliver about 1 mA for 100 ns,
+and the diode starves while vbx moves from its 100 uA level (0.92 V at tt) to
+its 5 mA level (0.48 V).
+
+load_overshoot, at most 300 mV (project row):
+
+1. Rate pull, schematic: 394 / 246 / 542 mV.
+2. A held pull cut it to about 350 mV but oscillated at 0 pF with no load,
+   and was not kept.
+3. Edits of the extracted netlist at ff_hot: the pull's capacitor from 0.2 to
+   1 and 2 pF, its detector five times wider, its output four times wider:
+   540 to 544 mV in every case. The output runs to the input on the release
+   while ``ea`` falls at about 0.1 V/us. The pull's tail (four nb units, about
+   1.9 uA) caps the detector current below its threshold, so the pull never
+   fires on the 1 us release.
+
+The row stays pending at 394 / 246 / 542 mV (extracted, single runs).
+
+load_settle, at most 5 us: 4.99 / 7.85 / 4.57 us with the shift at the null
+and the 1 pF detector, 5.34 / 9.57 / 4.83 us with the load-tracked sink
+doubled. The settling follows the undershoot and the vbx recovery above, and
+stays pending with them.
+
+line_step, at most 50 mV (project row), 100 uA and 5 mA, both edges:
+
+1. Proportional clamp, schematic: 45 / 45 / 48 mV at 100 uA, 110 / 237 /
+   87 mV at 5 mA (tt / ss_cold / ff_hot).
+2. Extracted, shift at the null, ss_cold: 372 mV at 100 uA and 259 mV at
+   5 mA, both on the falling edge (52 and 404 mV on the schematic). With the
+   wiring on the fast path's nodes (trip 107 fF, qv 86 fF) removed from the
+   extracted netlist the 100 uA figure was 79 mV.
+3. The fast path's tail from a quarter to one nb unit (1.2 uA more supply
+   current at tt): 153 mV at 100 uA and 257 mV at 5 mA, ss_cold.
+4. The load-tracked sink doubled (W 0.84), so Ma keeps about 0.3 V at 5 mA:
+   122.7 / 137.6 / 112.2 mV at 100 uA and 27.6 / 24.5 / 46.9 mV at 5 mA.
+   Edits of the extracted netlist at ss_cold, 100 uA, then gave 178 to 239 mV
+   with the discharge device at 1/5 to 1/2 of its size, 147 mV at twice its
+   size and 131 and 145 mV with a 2.5 and a 1 pF filter capacitor.
+
+The 5 mA figures are met. At 100 uA the clamp discharges vbx in bursts of
+about 180 mV 0.2 us apart, which the drawn wiring's delay causes; the row
+stays pending at 138 mV. Neither assist fires on either edge: the largest
+push is 17 nA (ff_hot, 100 uA) and the largest pull 30 pA (ff_hot, 5 mA),
+against the microamps that a firing assist delivers.
+

@@ -327,3 +327,85 @@ another run is named.
        its area); its swing and gm/ID come from the tables at L 4 and 5.
      - The design notes, Section 3.2, and the comment beside M13 in
        celer_gain.
+
+5. Review of the rejection and load-step amendment
+==================================================
+
+The amendment that cancels MP's gds with a cascode inside Ma's diode and adds
+the slew assist celer_boost was reviewed by one fresh reviewer who saw only
+the specification and the plan (findings R4-1 to R4-5). The table below
+gives each finding with the part of the circuit that answers it and the test
+or run that covers it. Figures are from single-bench runs
+(``signoff sim signoff/celer_rail.toml BENCH --corner CORNER``) with the core
+extracted, recorded in the design notes, Section 5, unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - R4-1
+     - A falling line step (1.95 to 1.65 V in 1 us) cuts the cascoded
+       diode off: x is pinned at vin and the output runs up while vbx
+       relaxes through its filter.
+     - serious
+     - A proportional clamp discharges vbx once it stands about 25 mV above
+       the shift node s, an nfet pair and a pfet pair covering the whole
+       range of s, with a tail of one nb unit; the load-tracked part of the
+       shift keeps Ma about 0.3 V of source-drain voltage at 5 mA.
+     - ``line_step`` (both edges, 100 uA and 5 mA, 100 pF, every corner):
+       met at 5 mA (24 to 47 mV), missed at 100 uA (111 mV at ss_cold),
+       pending with three recorded attempts. ``make crossings`` runs the
+       same bench at the crossing corners (design notes, Section 4).
+   * - R4-2
+     - A load step from 100 uA to 5 mA starves the diode while vbx is
+       frozen at its 100 uA level, and the loop rings with the gate pole
+       pulled low.
+     - serious
+     - The same clamp acts within 0.2 to 0.5 us of the step; the
+       load-tracked sink acts on the shift string, whose node s the clamp
+       follows. vbx moves about 0.45 V between the two loads at tt.
+     - ``make vbx-held`` (stability at 5 mA, 0 and 100 pF, with vbx held at
+       its 100 uA level, schematic, run before the load-tracked sink was
+       doubled): 11 / -20, 24 / -11 and 3 / -24 degrees at 0 / 100 pF
+       (tt / ss_cold / ff_hot), so the held state is unstable and the
+       design relies on the clamp. ``load_undershoot`` and
+       ``load_settle`` with the step held 40 us for vbx to settle: the
+       output still rings near 5 MHz while x stands at vin, both rows
+       pending with their attempts.
+   * - R4-3
+     - After a power-down vbx sits at vin, Mc starts off and the output
+       runs to vin on wake-up.
+     - serious
+     - XMPD clamps vbx to vss in power-down and the string switch opens, so
+       s follows through the filter; the upward path is held off in
+       power-down (XMUQ), and the wake-up count covers vbx's settling.
+     - ``wakeup_long`` (wake-up after 1 ms of power-down, 0 and 5 mA):
+       ``wake_long_overshoot`` and ``wake_long_ready_margin``;
+       ``iq_power_down`` (0.66 uA at ff_hot, where the upward path once
+       fought the clamp, design notes, note 1.24).
+   * - R4-4
+     - The trial's pfet detector on vin fires the push on a rising line
+       step.
+     - serious
+     - Every detector of celer_boost is an nfet referred to vss with its
+       rest level from a vss-referred replica; only the output mirrors sit
+       on vin.
+     - ``line_step`` prints the peak push and pull currents through copies
+       of the output devices: 17 nA and 30 pA at most (ff_hot), against the
+       microamps of a firing assist. ``wake_overshoot`` and
+       ``startup_overshoot`` show that the assist neither fires on wake-up
+       nor fights the clamp on ``ea``.
+   * - R4-5
+     - The CI budget does not add up with 90 more psrr runs, the line step,
+       the long wake-up and a slower filter.
+     - moderate
+     - The filter is 10 us with a fast path, so every transient keeps its
+       length; ``op_check`` settles within its window.
+     - ``.ci/run`` on a clean clone, timed in the README's run-time
+       section; no row left CI.

@@ -210,7 +210,7 @@ def test_wakeup_output_that_never_rises_fails(tmp_path):
 
 # line step: the output moves with each input edge, the assist currents are written beside it
 
-def line_table(path, rise_mv, fall_mv, push_ua=0.01, pull_ua=0.02, columns=("push", "pull")):
+def line_table(path, rise_mv, fall_mv, push_ua=0.01, pull_ua=0.02, columns=("push", "pull", "dq"), dq=0.9):
     time = grid(transient.LINE_END, 5e-9)
 
     def vout(t):
@@ -222,7 +222,7 @@ def line_table(path, rise_mv, fall_mv, push_ua=0.01, pull_ua=0.02, columns=("pus
 
     push = [push_ua * 1e-6 if abs(t - 20e-6) < 0.1e-6 else 1e-12 for t in time]
     pull = [pull_ua * 1e-6 if abs(t - 50e-6) < 0.1e-6 else 1e-12 for t in time]
-    chosen = {"push": push, "pull": pull}
+    chosen = {"push": push, "pull": pull, "dq": [dq] * len(time)}
     write(path / "tran.dat", ["time", "v(vout)", *columns], [time, [vout(t) for t in time], *(chosen[c] for c in columns)])
 
 
@@ -241,8 +241,15 @@ def test_line_step_assist_peaks(tmp_path):
 
 
 def test_line_step_without_the_assist_columns_fails(tmp_path):
-    line_table(tmp_path, 10.0, 10.0, columns=("push",))
+    line_table(tmp_path, 10.0, 10.0, columns=("push", "dq"))
     with pytest.raises(MeasureError, match="no column pull"):
+        transient.line_step(tmp_path)
+
+
+def test_line_step_with_the_assist_nodes_not_found_fails(tmp_path):
+    # a node name that the netlist lacks is tied to ground in the deck, so the push gate reads 0 V
+    line_table(tmp_path, 10.0, 10.0, dq=0.0)
+    with pytest.raises(MeasureError, match="did not reach the assist"):
         transient.line_step(tmp_path)
 
 

@@ -18,6 +18,7 @@ RUNS = [
     ("stability", ["--at", "iload=0,100u,5m", "--at", "cload=0,100p"]),
     ("startup", []),
     ("psrr", []),
+    ("line_step", []),
 ]
 
 

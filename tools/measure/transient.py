@@ -19,6 +19,7 @@ EDGE = 1e-6
 LINE_UP = 10e-6
 LINE_DOWN = 40e-6
 LINE_END = 70e-6
+LINE_PROBE_MIN = 0.1   # V, the lowest rest level of the push gate that counts as found
 
 # enable edge of the wake-up bench, shared with benches/wakeup.sp
 WAKE_EN = 10e-6
@@ -133,9 +134,13 @@ def line_step(folder):
     """Output deviation over both input edges, and the peak currents of the slew assist into ea."""
     table = read_table(folder / "tran.dat")
     time, vout = table["time"], table["v(vout)"]
-    for name in ("push", "pull"):
+    for name in ("push", "pull", "dq"):
         if name not in table:
             raise MeasureError(f"{folder / 'tran.dat'}: no column {name}")
+    # the push gate rests a threshold or two below vin; 0 V means that the deck found neither name of it
+    if table["dq"][0] < LINE_PROBE_MIN:
+        raise MeasureError(f"{folder / 'tran.dat'}: the assist's push gate reads {table['dq'][0]:.3g} V at rest, "
+                           "so the deck did not reach the assist's nodes")
     rise = deviation(time, vout, LINE_UP, LINE_UP, LINE_DOWN)
     fall = deviation(time, vout, LINE_DOWN, LINE_DOWN, LINE_END)
     # the first microsecond holds the start from the operating point, not the assist
