@@ -1,5 +1,9 @@
 * Celer-Rail wake-up after 1 ms of power-down, controller in the loop
 .include circuits/celer_rail.spice
+* Copies of the assist's output devices, which show whether the assist pushes
+* or pulls on ea in power-down, where the clamp holds ea at vss, and on the
+* wake-up
+.include benches/assist_probe.inc
 
 * supply through 0.5 ohm, reference through 1 kohm
 vsup sup 0 {vdd}
@@ -54,7 +58,11 @@ set wr_singlescale
 set wr_vecnames
 * The clock edges hold the step short while the regulator runs. The 0.5 us
 * limit matters only in power-down.
+save vout ready pushg @m.xpush.msky130_fd_pr__pfet_01v8[id] @m.xpull.msky130_fd_pr__nfet_01v8[id]
 tran 20n 1200u 0 0.5u
-wrdata tran.dat v(vout) v(ready)
+let push = @m.xpush.msky130_fd_pr__pfet_01v8[id]
+let pull = @m.xpull.msky130_fd_pr__nfet_01v8[id]
+let dq = v(pushg)
+wrdata tran.dat v(vout) v(ready) push pull dq
 .endc
 .end

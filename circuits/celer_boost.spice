@@ -2,7 +2,7 @@
 * celer_boost.spice    Slew assist on the amplifier output
 * ============================================================================
 
-.subckt celer_boost vin vss vref fb vout ea nb
+.subckt celer_boost vin vss vref fb vout ea nb pdb
 
 * ----------------------------------------------------------------------------
 * References
@@ -87,6 +87,12 @@ XMPDA  dqm    dq     vin    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=0.18 nf=1 ad=
 XMPDP  dq     dq     dqm    vin   sky130_fd_pr__pfet_01v8  w=0.5 l=0.18 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPUA  pm     dq     vin    vin   sky130_fd_pr__pfet_01v8  w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ a hundred diode units; W 50 keeps dq's load that of the single W 100 output
 XMPUSH ea     dq     pm     vin   sky130_fd_pr__pfet_01v8  w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* In power-down the output falls through the divider and the load, which the
+* rate detector reads as a fall while its bias decays: the push lent about
+* 1.3 uA to ea for some 30 us against the clamp that holds ea at vss (tt).
+* XMPQ holds the push mirror's gate at vin there; in operation it is off and
+* its leakage only holds the push further off.
+XMPQ   dq     pdb    vin    vin   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ push off in power-down
 
 * ----------------------------------------------------------------------------
 * Pull, rate detector

@@ -15,7 +15,7 @@ xea vin vss vref fb ea nodea nb pc nc track celer_ea
 xgain vin vss ea gate nb pd pdb celer_gain
 
 * slew assist on the amplifier output
-xboost vin vss vref fb vout ea nb celer_boost
+xboost vin vss vref fb vout ea nb pdb celer_boost
 
 * Cc, 3.5 pF on the folded node of the reference side
 * The Cc loop crosses near A2*gm_c/C1 whatever Cc is, but its flat gain

@@ -22,6 +22,21 @@ input up to the gate-node pole. Supply ripple then barely moves MP's
 source-gate voltage, at light load as at full load, and the rejection rests on
 MP's output conductance and on the loop gain.
 
+A cascode Mc inside Ma's diode removes most of that output conductance from
+the rejection. Ma's drain x sits under Mc, whose gate vbx is the pass gate
+less a shift of 0.1 to 0.3 V, filtered at 16 kHz. x is then quiet, Ma's
+source-drain voltage carries the ripple as MP's does, and the pass gate moves
+by just the amount that cancels MP's gds current. The shift has a fixed part,
+set on the extracted core where the cancellation is deepest, and a part that
+grows with load, so Ma stays saturated at 5 mA. Proportional clamps move vbx
+within about a microsecond when the input or the load moves it, and in
+power-down vbx is held at vss so that the diode wakes closed.
+
+A slew assist, celer_boost, pushes the amplifier output up when the output
+falls fast and pulls it down when the output rises fast. Its detectors take
+the output through small MIM capacitors and are referred to vss, so a step of
+the input fires neither; it draws about 1 uA at rest.
+
 The amplifier's bias follows the load. MT, a 1/80 copy of MP on the same gate,
 feeds its current through a cascode into the amplifier. A dead zone keeps the
 no-load bias fixed and slow, a gain of three raises the tail and the top
@@ -29,7 +44,7 @@ sources together up to 100 uA of load, and series limits stop the rise between
 200 and 500 uA. The folded branches keep the same current at every load, so
 the tracking opens no positive loop through Cc.
 
-The regulator contains seven blocks, one SPICE file each.
+The regulator contains eight blocks, one SPICE file each.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +61,15 @@ The regulator contains seven blocks, one SPICE file each.
      - Folded cascode with an nfet_01v8_lvt pair, load-tracking bias
    * - Gain stage
      - celer_gain
-     - M13 (W 660 um, L 5 um) and the diode Ma
+     - M13 (W 858 um, L 6.5 um), the diode Ma with its cascode Mc, the
+       cascode bias vbx with its shift, filter and clamps, gate damping
+   * - Slew assist
+     - celer_boost
+     - Rate and level push and rate pull on the amplifier output, detectors
+       referred to vss
    * - Core
      - celer_core
-     - celer_ea, celer_gain and Cc (3.9 pF MIM); drawn
+     - celer_ea, celer_gain, celer_boost and Cc (3.5 pF MIM); drawn
    * - Pass device
      - celer_pass
      - MP (W 1200 um, L 0.18 um) and its copy MT
@@ -464,8 +484,11 @@ the gain stage, and the slew assist with its coupling capacitors in a region of
 its own, are drawn in a column right of the stack. Every size is read from the
 netlists, so a change of size or device count in these blocks needs no edit of
 the script. The core is clean in Magic and KLayout DRC, matches its schematic
-in netgen and is extracted for capacitance only. The controller is placed and
-routed by the stock flow.
+in netgen and is extracted for capacitance only. It covers 68,811 um2
+(0.069 mm2, ``signoff run signoff/celer_core.toml --only drc,lvs,pex``),
+against the plan's budget of 0.04 mm2, which no row of the specification
+holds; the filter, damping and Cc capacitors and the side column take most
+of it. The controller is placed and routed by the stock flow.
 
 .. image:: images/celer_core_layout.png
 

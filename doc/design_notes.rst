@@ -323,7 +323,7 @@ then rises exactly 64 periods after enable (63.5 us at every corner,
 clean-clone run).
 
 1.17 Shift string open at ss_cold with a pfet switch
----------------------------------------------------
+----------------------------------------------------
 
 The cascode bias vbx hangs from the gate through the shift string, which a
 switch opens in power-down. A pfet switch with its bulk at vin left the string
@@ -447,6 +447,41 @@ showed both.
 *Fix.* XMUQ holds ``up`` at vin in power-down, and the switch is W 2, L 1,
 whose on-resistance still adds little to the shift. The same run reads
 0.66 uA, most of it the bias's start-up stack and the switch drivers.
+
+1.25 Start-up overshoot with the larger push capacitor
+------------------------------------------------------
+
+With the rate detector's capacitor raised from 0.2 to 1 pF for the load step,
+the start-up at the crossing corner ss, -40 C, 1.65 V with passives low
+overshot by 17.6 % (``make crossings``, extracted core), and by 4.8 % at
+ff_hot (startup, single run).
+
+*Cause.* The detector's source sp starts at vss. When the bias comes up, the
+common-gate MDQ charges the capacitor towards sp's rest level from dq, the
+push mirror's gate, so the push drove ``ea`` up until the rising output
+lifted sp. Five times the capacitance took five times as long.
+
+*Fix.* XMSU, a quarter of MDQ's strength with its drain on vin, lends the
+charge. A run of the crossing deck with the device added to the extracted
+netlist read 0.9 % of overshoot, and single startup runs read 1.26 / 0.27 /
+4.11 % (tt / ss_cold / ff_hot). It costs part of the detector's signal
+(Section 5.3, load_undershoot, attempt 5).
+
+1.26 Push into the clamped amplifier output at power-down
+---------------------------------------------------------
+
+The copies of the assist's output devices in the long wake-up bench showed
+the push delivering up to 1.27 uA into ``ea`` for about 30 us after enable
+fell, while celer_clamp held ``ea`` at vss (wakeup_long, single run at tt,
+no load, extracted core).
+
+*Cause.* In power-down the output falls through the divider and the load,
+and the rate detector reads that fall as a load step while its bias decays.
+
+*Fix.* XMPQ, a pfet from vin to the push mirror's gate driven by pdb, holds
+the push off in power-down (pdb became a port of celer_boost). The same run
+then read 0.2 pA in power-down, 0.12 uA at most on the wake-up, 0.66 uA of
+supply current in power-down at ff_hot and no change of DC rejection.
 
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
@@ -672,27 +707,27 @@ branch-neutral feed intends, and no filtered feed of gm_c was added.
 crossing corners: ss at -40 C with resistors and capacitors low, at 1.95 V and
 at 1.65 V, and ff at 85 C and 1.65 V with resistors and capacitors high. The
 figures below are from one run of ``make crossings CROSSINGS_JOBS=6`` on the
-circuit now in circuits/, with the extracted core and the other blocks as
+load-tracking circuit before the cascoded diode, with the extracted core and the other blocks as
 schematics (2 min 42 s). Stability was run at 0, 100 uA and 5 mA with 0 and
 100 pF.
 
 The table gives the worst figure of each bench over the three crossings.
 
-======================  ==================  =========================  ======
-Figure                  Worst               Crossing                   Limit
-======================  ==================  =========================  ======
-bias_start_us           0.067 us            ss, -40 C, 1.65 V           30
-vout_error_pct          0.23 %              ff, 85 C, 1.65 V            3
-vout_1ma_error_pct      0.011 % (nominal)   ss, -40 C                   3
-phase_margin_deg        57.9 deg            ff, 100 uA, 100 pF          50
-startup_us              22.5 us             ss, -40 C, 1.65 V, no load  30
-overshoot_pct           0.72 %              ss, -40 C, 1.95 V, no load  5
-psrr_100k_db            20.8 dB             ff, 85 C, 1.65 V            30
-psrr_dc_100u_db         74.2 dB             ff, 85 C, 1.65 V            50
-psrr_dc_5m_db           55.7 dB             ss, -40 C, 1.65 V           50
-psrr_dc_spread_db       37.7 dB             ss, -40 C, 1.65 V           6
-psrr_1m_db              8.6 dB (stretch)    ss, -40 C, 1.65 V           20
-======================  ==================  =========================  ======
+======================  ==================  ============================  ======
+Figure                  Worst               Crossing                      Limit
+======================  ==================  ============================  ======
+bias_start_us           0.067 us            ss, -40 C, 1.65 V             30
+vout_error_pct          0.23 %              ff, 85 C, 1.65 V              3
+vout_1ma_error_pct      0.011 % (nominal)   ss, -40 C                     3
+phase_margin_deg        57.9 deg            ff, 100 uA, 100 pF            50
+startup_us              22.5 us             ss, -40 C, 1.65 V, no load    30
+overshoot_pct           0.72 %              ss, -40 C, 1.95 V, no load    5
+psrr_100k_db            20.8 dB             ff, 85 C, 1.65 V              30
+psrr_dc_100u_db         74.2 dB             ff, 85 C, 1.65 V              50
+psrr_dc_5m_db           55.7 dB             ss, -40 C, 1.65 V             50
+psrr_dc_spread_db       37.7 dB             ss, -40 C, 1.65 V             6
+psrr_1m_db              8.6 dB (stretch)    ss, -40 C, 1.65 V             20
+======================  ==================  ============================  ======
 
 Every block works at the crossings, and every row that the normal corners
 meet is met there too. The stability bench, which missed at 12 of 18 points
@@ -705,6 +740,38 @@ the DC spread
 grows to 37.7 dB at ss with passives low and 1.65 V, where the rejection at
 100 uA rises to 93.4 dB while that at 5 mA falls to 55.7 dB. These crossing
 figures stand in the pending list under the rows they miss.
+
+4.1 On the cascoded diode
+-------------------------
+
+``make crossings CROSSINGS_JOBS=7`` was run again on the circuit with the
+cascoded diode and the slew assist (5 min 18 s), with the line step added to
+its benches. The worst figures are below, extracted core.
+
+======================  ==================  ============================  ======
+Figure                  Worst               Crossing                      Limit
+======================  ==================  ============================  ======
+bias_start_us           0.067 us            ss, -40 C, 1.65 V             30
+vout_error_pct          0.53 %              ff, 85 C, 1.65 V              3
+phase_margin_deg        50.8 deg            ss, -40 C, 1.65 V,            50
+                                            100 uA, 100 pF
+gain_margin_db          6.28 dB             ss, -40 C, 1.95 V,            6
+                                            100 uA, 0 pF
+startup_us              18.4 us             ff, 85 C, 1.65 V, no load     30
+overshoot_pct           1.34 %              ff, 85 C, 1.65 V, no load     5
+psrr_100k_db            34.8 dB             ss, -40 C, 1.95 V             30
+psrr_dc_5m_db           59.9 dB             ss, -40 C, 1.65 V             50
+psrr_dc_spread_db       16.5 dB             ss, -40 C, 1.65 V             6
+psrr_1m_db              15.0 dB (stretch)   ff, 85 C, 1.65 V              20
+line_step_mv            121.5 mV            ss, -40 C, 5 mA               50
+======================  ==================  ============================  ======
+
+The rejection at 100 kHz holds at the crossings (34.8 to 38.3 dB) and the
+loop keeps its margins. The line step misses at every crossing, 87.8 to
+95.9 mV at 100 uA and 63.5 to 121.5 mV at 5 mA: with the resistors low the
+load-tracked shift is smaller and Ma has less source-drain voltage to give at
+5 mA. Neither assist fires there (at most 5 nA of push). The DC spread is
+smaller than on the earlier circuit (16.5 against 37.7 dB) and stays pending.
 
 5. Vds-matched diode and slew assist
 ====================================
@@ -729,8 +796,9 @@ gate to vin damps the gate above a few MHz. M13 is W 858, L 6.5 and Cc is
 celer_boost adds a class-B push into ``ea`` from a common-gate detector whose
 source takes vout through a 1 pF MIM (the rate push), a level push from a
 replica-referred detector enabled from fb, and a rate pull, every detector
-referred to vss and every current a copy of an nb sub-unit. Its rest current
-is about 1 uA. The amplifier gained a start-up tail from a side pair.
+referred to vss and every current a copy of an nb sub-unit; a weak device
+precharges the rate detector's source at start-up. Its rest current is about
+1 uA. The amplifier gained a start-up tail from a side pair.
 
 The figures in this section are from single-bench runs
 (``signoff sim signoff/celer_rail.toml BENCH --corner CORNER``) with the core
@@ -801,8 +869,14 @@ load_undershoot, at most 300 mV:
    5 mV of vin at about 5 MHz while x stands at vin (R4-2). 1 pF is kept.
 4. The fast path's tail from a quarter to one nb unit: 672 / 710 / 683 mV;
    with the load-tracked sink doubled (line_step, below): 672 / 710 / 679 mV.
+5. A precharge device for the detector's source (note 1.25), needed for a
+   clean start-up with the 1 pF capacitor, takes part of the detector's
+   signal: 798 / 849 / 895 mV, the circuit as it stands. Edits of the
+   extracted netlist at tt gave 1074, 942 and 808 mV for the device at
+   L 0.5, 1 and 2 (W 0.5); L 4 no longer prevented the start-up overshoot.
 
-The row stays pending at 672 / 710 / 679 mV. The loop passes through ``ea``,
+The row stays pending at 798 / 849 / 895 mV, with 672 / 710 / 679 mV the best
+recorded (attempt 4, whose start-up overshot at a crossing corner). The loop passes through ``ea``,
 which carries M13's 31 pF, so the push must deliver about 1 mA for 100 ns,
 and the diode starves while vbx moves from its 100 uA level (0.92 V at tt) to
 its 5 mA level (0.48 V).
@@ -823,8 +897,9 @@ The row stays pending at 394 / 246 / 542 mV (extracted, single runs).
 
 load_settle, at most 5 us: 4.99 / 7.85 / 4.57 us with the shift at the null
 and the 1 pF detector, 5.34 / 9.57 / 4.83 us with the load-tracked sink
-doubled. The settling follows the undershoot and the vbx recovery above, and
-stays pending with them.
+doubled, 5.38 / 10.38 / 4.85 us with the detector's precharge. The settling
+follows the undershoot and the vbx recovery above, and stays pending with
+them.
 
 line_step, at most 50 mV (project row), 100 uA and 5 mA, both edges:
 
@@ -837,14 +912,16 @@ line_step, at most 50 mV (project row), 100 uA and 5 mA, both edges:
 3. The fast path's tail from a quarter to one nb unit (1.2 uA more supply
    current at tt): 153 mV at 100 uA and 257 mV at 5 mA, ss_cold.
 4. The load-tracked sink doubled (W 0.84), so Ma keeps about 0.3 V at 5 mA:
-   122.7 / 137.6 / 112.2 mV at 100 uA and 27.6 / 24.5 / 46.9 mV at 5 mA.
+   122.7 / 137.6 / 112.2 mV at 100 uA and 27.6 / 24.5 / 46.9 mV at 5 mA;
+   with the string switch of note 1.24, 110.7 mV at 100 uA and 24.2 mV at
+   5 mA (ss_cold).
    Edits of the extracted netlist at ss_cold, 100 uA, then gave 178 to 239 mV
    with the discharge device at 1/5 to 1/2 of its size, 147 mV at twice its
    size and 131 and 145 mV with a 2.5 and a 1 pF filter capacitor.
 
 The 5 mA figures are met. At 100 uA the clamp discharges vbx in bursts of
 about 180 mV 0.2 us apart, which the drawn wiring's delay causes; the row
-stays pending at 138 mV. Neither assist fires on either edge: the largest
+stays pending at 110.7 mV (ss_cold). Neither assist fires on either edge: the largest
 push is 17 nA (ff_hot, 100 uA) and the largest pull 30 pA (ff_hot, 5 mA),
 against the microamps that a firing assist delivers.
 

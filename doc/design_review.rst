@@ -398,9 +398,12 @@ named.
        on vin.
      - ``line_step`` prints the peak push and pull currents through copies
        of the output devices: 17 nA and 30 pA at most (ff_hot), against the
-       microamps of a firing assist. ``wake_overshoot`` and
-       ``startup_overshoot`` show that the assist neither fires on wake-up
-       nor fights the clamp on ``ea``.
+       microamps of a firing assist. ``wakeup_long`` prints the same
+       currents in power-down and on the wake-up (``push_pd_ua``,
+       ``push_wake_ua``, ``pull_pd_ua``, ``pull_wake_ua``): 0.2 pA and
+       0.12 uA of push at tt once XMPQ holds the push off in power-down,
+       where it had lent 1.27 uA against the clamp on ``ea`` (design notes,
+       note 1.26).
    * - R4-5
      - The CI budget does not add up with 90 more psrr runs, the line step,
        the long wake-up and a slower filter.

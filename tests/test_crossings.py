@@ -29,7 +29,7 @@ def test_every_bench_runs_and_a_miss_fails(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "stability: FAILED, signoff sim exit 1" in printed
     assert "missed on the schematic: 29 deg" in printed
-    assert "1 of 5 benches failed" in printed
+    assert f"1 of {len(runner.RUNS)} benches failed" in printed
     assert (tmp_path / "summary.txt").read_text().strip() == printed.strip()
     assert all((tmp_path / f"{bench}.log").is_file() for bench, _ in runner.RUNS)
 
@@ -49,7 +49,7 @@ def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
         raise FileNotFoundError("signoff")
     monkeypatch.setattr(subprocess, "run", missing)
     assert runner.main(["--out", str(tmp_path)]) == 1
-    assert "5 of 5 benches failed" in capsys.readouterr().out
+    assert f"{len(runner.RUNS)} of {len(runner.RUNS)} benches failed" in capsys.readouterr().out
 
 
 def test_all_met_passes(tmp_path, monkeypatch):

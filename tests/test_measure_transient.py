@@ -267,7 +267,7 @@ def test_line_step_garbled_table_fails(tmp_path):
 
 # long wake-up: first wake with a 10 % bump, 1 ms power-down, second wake with a 3 % bump 40 us in
 
-def wake_long_table(path, ready_in_pd=False, first_final=1.4):
+def wake_long_table(path, ready_in_pd=False, first_final=1.4, push_pd_ua=0.0, push_wake_ua=0.0, dq=0.9):
     tau = 3e-6
     enable, down, again = transient.WAKE_EN, transient.PD_AT, transient.WAKE_AGAIN
     time = grid(1200e-6, 50e-9)
@@ -288,7 +288,14 @@ def wake_long_table(path, ready_in_pd=False, first_final=1.4):
             return 1.8
         return 1.8 if t >= again + 64e-6 else 0.0
 
-    write(path / "tran.dat", ["time", "v(vout)", "v(ready)"], [time, [vout(t) for t in time], [ready(t) for t in time]])
+    def push(t):
+        if abs(t - 600e-6) < 0.1e-6:
+            return push_pd_ua * 1e-6
+        return push_wake_ua * 1e-6 if abs(t - (again + 5e-6)) < 0.1e-6 else 1e-12
+
+    pull = [2e-6 if abs(t - 50e-6) < 0.1e-6 else 1e-12 for t in time]
+    write(path / "tran.dat", ["time", "v(vout)", "v(ready)", "push", "pull", "dq"],
+          [time, [vout(t) for t in time], [ready(t) for t in time], [push(t) for t in time], pull, [dq] * len(time)])
 
 
 def test_wakeup_long_measures_the_second_wake(tmp_path):
@@ -299,6 +306,22 @@ def test_wakeup_long_measures_the_second_wake(tmp_path):
     assert figures["ready_us"] == pytest.approx(64.0, abs=0.1)
     assert figures["ready_margin_us"] == pytest.approx(64.0 - 41.0, abs=0.2)
     assert figures["vout_pd_end_v"] == pytest.approx(1.4 * math.exp(-1e-3 / 50e-6), abs=1e-6)
+
+
+@pytest.mark.parametrize("in_pd, on_wake", [(0.5, 4.0), (4.0, 0.5)])
+def test_wakeup_long_assist_peaks_by_window(tmp_path, in_pd, on_wake):
+    # the pull's 2 uA at 50 us falls in the first wake, which neither window holds
+    wake_long_table(tmp_path, push_pd_ua=in_pd, push_wake_ua=on_wake)
+    figures = transient.wakeup_long(tmp_path)
+    assert figures["push_pd_ua"] == pytest.approx(in_pd, rel=1e-6)
+    assert figures["push_wake_ua"] == pytest.approx(on_wake, rel=1e-6)
+    assert figures["pull_pd_ua"] < 1e-3 and figures["pull_wake_ua"] < 1e-3
+
+
+def test_wakeup_long_with_the_assist_nodes_not_found_fails(tmp_path):
+    wake_long_table(tmp_path, dq=0.0)
+    with pytest.raises(MeasureError, match="did not reach the assist"):
+        transient.wakeup_long(tmp_path)
 
 
 def test_wakeup_long_ready_held_through_power_down_fails(tmp_path):

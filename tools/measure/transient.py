@@ -130,17 +130,22 @@ def load_step(folder):
     return figures
 
 
-def line_step(folder):
-    """Output deviation over both input edges, and the peak currents of the slew assist into ea."""
-    table = read_table(folder / "tran.dat")
-    time, vout = table["time"], table["v(vout)"]
+def check_assist_probe(folder, table, index):
+    """The columns of benches/assist_probe.inc, and its push gate found at sample index (a time at rest)."""
     for name in ("push", "pull", "dq"):
         if name not in table:
             raise MeasureError(f"{folder / 'tran.dat'}: no column {name}")
     # the push gate rests a threshold or two below vin; 0 V means that the deck found neither name of it
-    if table["dq"][0] < LINE_PROBE_MIN:
-        raise MeasureError(f"{folder / 'tran.dat'}: the assist's push gate reads {table['dq'][0]:.3g} V at rest, "
+    if table["dq"][index] < LINE_PROBE_MIN:
+        raise MeasureError(f"{folder / 'tran.dat'}: the assist's push gate reads {table['dq'][index]:.3g} V at rest, "
                            "so the deck did not reach the assist's nodes")
+
+
+def line_step(folder):
+    """Output deviation over both input edges, and the peak currents of the slew assist into ea."""
+    table = read_table(folder / "tran.dat")
+    time, vout = table["time"], table["v(vout)"]
+    check_assist_probe(folder, table, 0)
     rise = deviation(time, vout, LINE_UP, LINE_UP, LINE_DOWN)
     fall = deviation(time, vout, LINE_DOWN, LINE_DOWN, LINE_END)
     # the first microsecond holds the start from the operating point, not the assist
@@ -221,6 +226,12 @@ def wakeup_long(folder):
     # ready must fall with enable, so it is checked low from 2 us into power-down
     figures = wake_figures(time, vout, table["v(ready)"], WAKE_AGAIN, PD_AT + 2e-6)
     figures["vout_pd_end_v"] = mean(time, vout, WAKE_AGAIN - 5e-6, WAKE_AGAIN)
+    # the assist's currents into ea: in power-down, where the clamp holds ea, and from the second enable on
+    rest = next(k for k, t in enumerate(time) if t >= PD_AT - 5e-6)
+    check_assist_probe(folder, table, rest)
+    for name in ("push", "pull"):
+        figures[f"{name}_pd_ua"] = max(v for _, v in _window(time, table[name], PD_AT + 2e-6, WAKE_AGAIN)) * 1e6
+        figures[f"{name}_wake_ua"] = max(v for _, v in _window(time, table[name], WAKE_AGAIN, time[-1])) * 1e6
     return figures
 
 

@@ -11,25 +11,32 @@ as at full load.
 The amplifier's bias follows the load. A copy MT of the pass device carries
 1/80 of its current into the amplifier, where a dead zone, a gain of three
 and a limit turn it into tail and top-source current, so the loop is slow and
-stable at no load and faster at 100 uA. The core (amplifier, gain stage and
-Cc) is drawn by a script and simulated from its extraction. A power-down
-with a defined wake-up and a 3-bit output trim are run by the controller
-`celer_ctrl` (SystemVerilog), which goes through the kit's stock OpenROAD flow
-and is co-simulated in ngspice during the wake-up bench. A Python model of the
-loop is compared with the transistors. The Celer-Rail datasheet
-(`doc/datasheet.rst`) describes the product and its figures.
+stable at no load and faster at 100 uA. Inside Ma's diode a cascode Mc, whose
+gate vbx is the pass gate less a shift and filtered, holds Ma's drain quiet,
+so Ma's source-drain voltage carries the supply ripple as MP's does and the
+two output conductances cancel. A slew assist, `celer_boost`, pushes and
+pulls the amplifier output on fast output edges. The core (amplifier, gain
+stage, assist and Cc) is drawn by a script and simulated from its
+extraction. A power-down with a defined wake-up and a 3-bit output trim are
+run by the controller `celer_ctrl` (SystemVerilog), which goes through the
+kit's stock OpenROAD flow and is co-simulated in ngspice during the wake-up
+bench. A Python model of the loop is compared with the transistors. The
+Celer-Rail datasheet (`doc/datasheet.rst`) describes the product and its
+figures.
 
 ## 1. Block diagram
 
 ```
  vin ─┬──────────────┬────────────────────────┬──────────────┬─────────────┐
       │              │                        │ Ma (diode)   │ MP          │ MT (MP/80)
+      │              │                        x              │             │
+      │              │             vbx ──► Mc (cascode)      │             │
   ┌───┴───┐ nb pc ┌──┴────────────────┐  ea   ├──── gate ────┼─────────────┤ celer_pass
   │ bias  ├──────►│ folded-cascode EA ├──► M13 (celer_gain)  │             │
   └───┬───┘    nc │ lvt pair          │◄────────── track ────┼─────────────┘
-      │           └──┬──────────┬─────┘       │              ├───── vout
- vref ┼──────────── inp      nodea ◄── Cc (MIM, 3.9 pF) ◄────┤
-  fb ─┼──────────── inn                                      │
+      │           └──┬──────────┬─────┘  ▲ push/pull         ├───── vout
+ vref ┼──────────── inp      nodea ◄── Cc (MIM, 3.5 pF) ◄────┤
+  fb ─┼──────────── inn              celer_boost ◄── vout ───┤
       │                                   fb ◄── divider ◄───┘
  vss ─┴─────────────────────────────────────── (2 x R, res_high_po)
 ```
@@ -41,8 +48,9 @@ their ports in the order of the `.subckt` line.
 |---|---|---|
 | Bias | `celer_bias` | vin vss nb pb pc nc pd pdb |
 | Error amplifier | `celer_ea` | vin vss inp inn out nodea nb pc nc track |
-| Gain stage | `celer_gain` | vin vss in gate |
-| Core | `celer_core` | vin vss vref fb vout gate track nb pc nc ea |
+| Gain stage | `celer_gain` | vin vss in gate nb pd pdb |
+| Slew assist | `celer_boost` | vin vss vref fb vout ea nb pdb |
+| Core | `celer_core` | vin vss vref fb vout gate track nb pc nc ea pd pdb |
 | Pass device | `celer_pass` | vin gate vout track |
 | Divider | `celer_divider` | vout fb vss vin s0 to s7 sb0 to sb7 |
 | Power-down clamps | `celer_clamp` | vin vss pd pdb ea gate |
