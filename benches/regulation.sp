@@ -22,20 +22,37 @@ op
 set worst = 0
 set worst_1m = 0
 
-* 21 points: the pin sits 2.5 mV below the source at 5 mA, so the points
-* inside 1.65 to 1.95 V reach both ends at 5 mA and stop 12.5 mV short of
-* 1.95 V at no load
+* Seven points a load: the two outermost of a 15 mV grid at each end of
+* 1.6525 to 1.9525 V and three between them, swept up and then back, so each
+* sweep starts 15 mV from where the last one ended. The pin sits 2.5 mV below the
+* source at 5 mA, so the points inside 1.65 to 1.95 V reach both ends at
+* 5 mA and stop 12.5 mV short of 1.95 V at no load. Every point restarts
+* from gmin stepping on the extracted core (design notes, note 1.13), and the
+* error lies at an end of the range: in full 21-point sweeps at tt, ss_cold,
+* ff_hot and two mismatch samples, at every load, the largest error stood at
+* an end point and the output moved by 4.4 mV at most over the range
+* (design notes, note 1.27).
 foreach current 0 1m 5m
   alter vset dc = $current
-  dc vsup 1.6525 1.9525 0.015
-  let inside = (v(vin) ge 1.65) and (v(vin) le 1.95)
-  let error = abs(v(vout) - 1.4) / 1.4 * 100 * inside
-  let top = vecmax(error)
-  if top > $worst
-    set worst = "$&top"
+  set top = 0
+  foreach sweep 1 2
+    if $sweep eq 1
+      dc vsup 1.6525 1.9525 0.075
+    else
+      dc vsup 1.9375 1.6675 -0.27
+    end
+    let inside = (v(vin) ge 1.65) and (v(vin) le 1.95)
+    let error = abs(v(vout) - 1.4) / 1.4 * 100 * inside
+    let part = vecmax(error)
+    if part > $top
+      set top = "$&part"
+    end
+  end
+  if $top > $worst
+    set worst = "$top"
   end
   if $current eq 1m
-    set worst_1m = "$&top"
+    set worst_1m = "$top"
   end
 end
 

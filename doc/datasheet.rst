@@ -197,8 +197,9 @@ three corners. The figures come from the whole sign-off run
 (``signoff run signoff/celer_rail.toml``) of ``.ci/run`` on a clean clone,
 with celer_core extracted from its layout and the other blocks as schematics.
 The phase margin is the smallest over every unity crossing at 0, 100 uA,
-1 mA and 5 mA with 0 and 100 pF. The same run holds 52.1 degrees at 3, 10 and
-30 pF (ff_hot, 100 uA, 3 pF).
+1 mA and 5 mA with 0 and 100 pF. The same run holds 54.2 degrees at 3, 10 and
+30 pF (tt, 100 uA, 3 pF), 50.1 degrees at the tracking bias's knees (ff_hot,
+200 uA, 100 pF) and a gain margin of 7.49 dB at worst (ff_hot, 40 uA, 0 pF).
 
 .. list-table::
    :header-rows: 1
@@ -210,89 +211,97 @@ The phase margin is the smallest over every unity crossing at 0, 100 uA,
      - Status
    * - Output error, 0 to 5 mA, 1.65 to 1.95 V
      - at most 3 %
-     - 0.30 %
+     - 0.69 %
      - ff_hot
      - met
    * - Output error at 1 mA with mismatch, 30 samples
      - at most 3 %
-     - 2.01 %
-     - ss_cold
-     - met
-   * - Rejection at 100 kHz, 100 uA, 100 pF
-     - at least 30 dB
-     - 21.1 dB
+     - 4.09 %
      - ss_cold
      - missed
+   * - Rejection at 100 kHz, 100 uA, 100 pF
+     - at least 30 dB
+     - 35.2 dB
+     - ff_hot
+     - met
    * - DC rejection at 100 uA
      - at least 50 dB
-     - 67.5 dB
+     - 64.6 dB
      - ff_hot
      - met
    * - DC rejection at 5 mA
      - at least 50 dB
-     - 60.2 dB
+     - 64.7 dB
      - ss_cold
      - met
    * - DC rejection spread
      - at most 6 dB
-     - 19.2 dB
+     - 27.6 dB
      - ss_cold
      - missed
    * - Rejection at 1 MHz, 100 uA (stretch)
      - at least 20 dB
-     - 8.1 dB
-     - ss_cold
+     - 14.7 dB
+     - tt
      - missed
    * - Phase margin, 0 to 5 mA, 0 and 100 pF
      - at least 50 deg
-     - 52.3 deg
+     - 51.3 deg
      - ff_hot
      - met
    * - Load-step undershoot, 100 uA to 5 mA, 100 pF
      - at most 300 mV
-     - 1690 mV
-     - ss_cold
+     - 903 mV
+     - ff_hot
      - missed
    * - Load-step settling to 1 %
      - at most 5 us
-     - 4.51 us
+     - 10.4 us
      - ss_cold
-     - met
+     - missed
    * - Dropout at 5 mA, ss, -40 and 85 C
      - at most 220 mV
-     - 102 mV
+     - 65 mV
      - ss_cold, 85 C
      - met
    * - Start-up to 90 %, 10 us ramp
      - at most 30 us
-     - 26.3 us
+     - 21.3 us
      - ss_cold
      - met
    * - Start-up overshoot
      - at most 5 %
-     - 1.6 %
+     - 4.4 %
      - ff_hot
      - met
    * - Quiescent current, no load
      - at most 40 uA
-     - 38.6 uA
+     - 39.1 uA
      - tt
      - met
    * - Quiescent current, no load (stretch)
      - at most 25 uA
-     - 38.6 uA
+     - 39.1 uA
      - tt
      - missed
    * - Model against transistors, rejection at 100 kHz
      - at most 3 dB
-     - 0.48 dB
+     - 0.26 dB
      - tt
      - met
 
-The missed rows stand in the project's pending list with their best figures
-and recorded attempts (design notes, Sections 2 and 3). The loop trades
-rejection at 100 kHz against phase margin at about 3 to 4 degrees per dB at
-100 uA, and the undershoot is a slew of the amplifier output into M13's gate.
+The rejection at 100 kHz is 36.5 dB at tt and 41.6 dB at ss_cold, and at
+5 mA it reads 26.4 / 22.0 / 26.1 dB (tt / ss_cold / ff_hot) in the same run,
+against 14.7 dB at ss_cold before the cascoded diode. Over 30 mismatch samples a corner it falls below 30 dB in 28 of 90
+samples, to 14.7 dB at ss_cold: the cancellation follows the shift current,
+which follows the bias reference. The missed rows stand in the project's
+pending list with their best figures and recorded attempts (design notes,
+Sections 2, 3 and 5). The load step is a slew of the amplifier output into
+M13's 31 pF gate while the cascode bias moves to its full-load level: the
+slew assist cuts the undershoot from 1.7 to 1.9 V to 0.83 to 0.90 V, and the
+output rings near 5 MHz until the bias settles. A line step of 0.3 V in 1 us
+moves the output by at most 47 mV at 5 mA and 110 mV at 100 uA, and fires
+neither assist.
 
 5. Power-down and wake-up
 =========================
@@ -326,51 +335,59 @@ from the same clean-clone sign-off run as Section 4, with the core extracted.
      - Supply current in power-down
    * - tt
      - 0
-     - 21.1 us
+     - 21.4 us
      - 63.5 us
-     - 42.4 us
-     - 0.72 %
-     - 0.17 uA
+     - 42.1 us
+     - 0.97 %
+     - 0.20 uA
    * - tt
      - 5 mA
-     - 16.5 us
+     - 22.1 us
      - 63.5 us
-     - 47.0 us
+     - 41.4 us
      - 0 %
-     - 0.17 uA
+     - 0.19 uA
    * - ss_cold
      - 0
-     - 34.0 us
+     - 40.7 us
      - 63.5 us
-     - 29.6 us
-     - 0.16 %
-     - 0.11 uA
+     - 22.9 us
+     - 0.18 %
+     - 0.13 uA
    * - ss_cold
      - 5 mA
-     - 24.9 us
+     - 35.0 us
      - 63.5 us
-     - 38.7 us
+     - 28.5 us
      - 0 %
-     - 0.11 uA
+     - 0.13 uA
    * - ff_hot
      - 0
-     - 16.2 us
+     - 18.3 us
      - 63.5 us
-     - 47.3 us
-     - 1.63 %
-     - 0.63 uA
+     - 45.2 us
+     - 2.74 %
+     - 0.66 uA
    * - ff_hot
      - 5 mA
-     - 11.4 us
+     - 14.7 us
      - 63.5 us
-     - 52.1 us
+     - 48.8 us
      - 0 %
-     - 0.64 uA
+     - 0.67 uA
 
-The count of 64 cycles is taken from the slowest wake-up, 34.0 us at ss_cold
-with no load, with 30 us of margin. Note that the supply current in
-power-down is measured with the load resistor already at 0 V, so it is the
-regulator's own leakage.
+The count of 64 cycles is taken from the slowest wake-up, 40.7 us at ss_cold
+with no load, with 22.9 us of margin; the wake-up includes the cascode bias
+vbx, which is held at vss in power-down and settles within it. Note that the
+supply current in power-down is measured with the load resistor already at
+0 V, so it is the regulator's own leakage.
+
+A second wake-up bench powers the settled regulator down for 1 ms and wakes
+it again. In the same run the second wake-up overshoots by 2.82 % at most
+(ff_hot, no load), ready follows by 29.9 us at least (ss_cold, no load), and
+copies of the slew assist's output devices show at most 0.48 nA of push into
+the clamped amplifier output in power-down and 1.36 uA on the wake-up
+(ff_hot, no load), against the milliamps that it delivers on a load step.
 
 6. Output trim
 ==============
@@ -391,26 +408,26 @@ signoff/celer_rail.toml trim --corner tt`` (extracted core).
    * - Code
      - Output
    * - 000
-     - 1.4582 V
+     - 1.4583 V
    * - 001
-     - 1.4432 V
+     - 1.4433 V
    * - 010
      - 1.4285 V
    * - 011
-     - 1.4140 V
+     - 1.4141 V
    * - 100
-     - 1.3999 V
+     - 1.4000 V
    * - 101
-     - 1.3860 V
+     - 1.3861 V
    * - 110
      - 1.3725 V
    * - 111
-     - 1.3591 V
+     - 1.3592 V
 
-The steps lie between 0.95 and 1.07 % at tt, 0.96 and 1.09 % at ss_cold and
-0.94 and 1.06 % at ff_hot, so the trim is monotonic at every corner (project
-rows ``trim_step_min`` and ``trim_step_max`` in the clean-clone run of
-Section 4, which gives the same outputs at tt, extracted core).
+The steps lie between 0.95 and 1.07 % at tt and between 0.94 % (ff_hot) and
+1.09 % (ss_cold) over the three corners, so the trim is monotonic at every
+corner (project rows ``trim_step_min`` and ``trim_step_max`` in the
+clean-clone run of Section 4, extracted core).
 
 7. Controller
 =============
@@ -448,15 +465,15 @@ corners.
 
 The Python model solves the regulator's small-signal equations at the output,
 the amplifier output and the pass gate, with parameters taken from block
-simulations at the same corner and load. At tt, 100 uA and 100 pF it gives
-22.89 dB of rejection at 100 kHz against 22.41 dB from the transistors with
-the core extracted, a difference of 0.48 dB (``model_agreement`` in the
-clean-clone run of Section 4). The model's records (rejection against frequency and load, loop gain
-over load and capacitance, output noise) are in the Celer-Rail model
-document. The model's loop agrees with the stability bench at 100 pF (24.8 dB
-at 100 kHz and 0.86 MHz against 24.6 dB and 0.84 MHz at 100 uA), but at 0 pF
-it gives 46 degrees at 7.2 MHz against the bench's 64 degrees at 9.1 MHz, so
-margins at small load capacitors are taken from the transistors only.
+simulations at the same corner and load, including the cascoded diode (Ma's
+gds at x, Mc, and vbx's filtered coupling). At tt, 100 uA and 100 pF its
+rejection at 100 kHz differs from the transistors' with the core extracted
+by 0.26 dB (``model_agreement`` in the clean-clone run of Section 4). The
+model's records (rejection against frequency and load, loop gain over load
+and capacitance, output noise) are in the Celer-Rail model document. At
+0 pF the model's loop was last compared before the cascoded diode (46
+degrees at 7.2 MHz against the bench's 64 degrees at 9.1 MHz), so margins at
+small load capacitors are taken from the transistors only.
 
 9. Curves
 =========
@@ -484,8 +501,8 @@ the gain stage, and the slew assist with its coupling capacitors in a region of
 its own, are drawn in a column right of the stack. Every size is read from the
 netlists, so a change of size or device count in these blocks needs no edit of
 the script. The core is clean in Magic and KLayout DRC, matches its schematic
-in netgen and is extracted for capacitance only. It covers 68,811 um2
-(0.069 mm2, ``signoff run signoff/celer_core.toml --only drc,lvs,pex``),
+in netgen and is extracted for capacitance only. It covers 69,618 um2
+(0.070 mm2, ``signoff run signoff/celer_core.toml`` in the clean-clone run),
 against the plan's budget of 0.04 mm2, which no row of the specification
 holds; the filter, damping and Cc capacitors and the side column take most
 of it. The controller is placed and routed by the stock flow.
@@ -497,21 +514,23 @@ of it. The controller is placed and routed by the stock flow.
 11. Notes
 =========
 
-The output at no load moves with mismatch far more than at 1 mA, because the
-no-load tail current of 0.48 uA makes a small gm1. In the clean-clone run
-47 of the 90 samples over the three corners exceeded 3 % at some load, with
-36.4 % at worst (ss_cold), and the project row ``regulation_mismatch`` stands
-in the pending list. The trim cannot correct
-it, since the error changes with load.
+The output moves with mismatch far more at no load than at 1 mA, because the
+no-load tail current of 0.24 uA makes a small gm1. In the clean-clone run 69
+of the 90 samples over the three corners exceeded 3 % at some load, with
+84.1 % at worst (ss_cold, no load, where one sample's output stays at
+0.22 V, also after a start-up transient), and one sample at each corner
+exceeds the 3 % of the accuracy row at 1 mA (4.09 % at worst). Both rows
+stand in the pending list. The trim cannot correct them, since the error
+changes with load.
 
 A late reference was simulated once, outside the sign-off, in a scratch copy
-of the wake-up bench: the supply ramps over 10 us with enable already high,
-vref rises at 30 us and vref_ok at 35 us. Until vref_ok the output stays below
-1 mV at tt and ss_cold and below 9 mV at ff_hot, with no load, and it then
-wakes to 1.402, 1.401 and 1.405 V (tt, ss_cold, ff_hot) with ``ready`` high by
-119 us (extracted core). The logic bench checks that ``pd`` stays high until
-vref_ok.
+of the wake-up bench, on the circuit before the cascoded diode: the supply
+ramps over 10 us with enable already high, vref rises at 30 us and vref_ok at
+35 us. Until vref_ok the output stays below 1 mV at tt and ss_cold and below
+9 mV at ff_hot, with no load, and it then wakes to 1.402, 1.401 and 1.405 V
+(tt, ss_cold, ff_hot) with ``ready`` high by 119 us (extracted core). The
+logic bench checks that ``pd`` stays high until vref_ok.
 
-The amplifier's DC gain from vref to ``ea`` is 55.3 dB at ss_cold against
+The amplifier's DC gain from vref to ``ea`` is 51.5 dB at ss_cold against
 the 66 dB that the design review asks for, and the DC rejection rows are met
 without it.

@@ -483,6 +483,52 @@ the push off in power-down (pdb became a port of celer_boost). The same run
 then read 0.2 pA in power-down, 0.12 uA at most on the wake-up, 0.66 uA of
 supply current in power-down at ff_hot and no change of DC rejection.
 
+1.27 Sign-off over its time with the cascoded diode
+---------------------------------------------------
+
+The first whole run of ``.ci/run`` on a clean clone with the cascoded diode
+and the slew assist took 47 min 25 s, 27 min of it in the regulation bench:
+93 runs of 63 DC points each, every point restarting from gmin stepping on
+the larger extracted core (about 2 min 20 s a run), against the 25 minutes
+of the plan. A run of another bench left from the work held one of the
+eight cores for its first 26 minutes.
+
+*Cause.* Each point of the regulation sweep costs a full gmin-stepping
+solution (note 1.13), and the drawn core gained the cascode bias, its fast
+paths and the slew assist. A larger DC iteration limit (itl2 of 400) doubled
+the time, and looser tolerances did not change it.
+
+*Fix.* The regulation bench keeps the two outermost points of its 15 mV grid
+at each end of the input range and three between them, seven a load in
+place of 21. In full 21-point sweeps at tt, ss_cold, ff_hot and two mismatch
+samples (ss_cold sample 10, ff_hot sample 3), at every load, the largest
+error stood at an end point and the output moved by 4.4 mV at most over the
+range, so the points dropped carried no figure. The seven-point deck gives
+the same figures as the 21-point one at ss_cold over 30 samples (accuracy
+4.09233 %, regulation_mismatch 84.0805 %) and takes 15 to 30 s a run.
+
+1.28 Accuracy at 1 mA lost in one mismatch sample
+-------------------------------------------------
+
+The first clean-clone run with the cascoded diode read 4.09 % at 1 mA in
+ss_cold sample 14 (3.89 % at tt and 3.79 % at ff_hot, the same sample) against
+the accuracy row's 3 %, where the circuit before the cascoded diode read
+2.01 % at worst. At no load the same run read 84.1 % in ss_cold sample 17.
+
+*What was found.* In sample 14 fb stands 26 mV above vref at 1 mA and 117 mV
+at no load, with ``ea`` at 0.74 and 0.58 V; in sample 17 the output stays at
+0.22 V at no load with ``ea`` at 0.16 V. A start-up transient from a dead
+supply (150 us, the sample's deck with the supply ramped over 10 us) settles
+to the same levels, so both are states of the circuit and not of the DC
+solver. The gain stage's fast paths and the slew assist are at rest in both
+samples (trip below 42 mV, the push gate within 27 mV of vin, the pull gate
+at vss), so the error lies in the amplifier or its bias.
+
+*Attempt.* The tail base back at a whole nb unit (the circuit before the
+cascoded diode) was run for stability at ff_hot: 43.3 deg at no load with
+100 pF, so it was not kept. The cause is not traced, and the row stands in
+the pending list with these figures.
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 
@@ -829,6 +875,11 @@ XMSB W  tt / ss_cold / ff_hot (dB)
 The window for 30 dB is about -10 to +15 % of the fixed shift current around
 W 1.6, which is the value in the circuit. The null moved from W 2 on the
 schematic to W 1.6 with the drawn capacitance on ``ea`` (note 1.23).
+
+The rejection at 100 kHz and 5 mA, which the plan holds at no less than the
+14.7 dB of the circuit before the cascoded diode (ss_cold), reads 26.4 /
+22.0 / 26.1 dB (tt / ss_cold / ff_hot) in the clean-clone run, extracted
+core; at 100 uA the same run reads 36.5 / 41.6 / 35.2 dB.
 
 5.3 Attempts on the rows still missed
 -------------------------------------

@@ -359,8 +359,8 @@ named.
        range of s, with a tail of one nb unit; the load-tracked part of the
        shift keeps Ma about 0.3 V of source-drain voltage at 5 mA.
      - ``line_step`` (both edges, 100 uA and 5 mA, 100 pF, every corner):
-       met at 5 mA (24 to 47 mV), missed at 100 uA (111 mV at ss_cold),
-       pending with three recorded attempts. ``make crossings`` runs the
+       met at 5 mA (24.5 to 47.2 mV), missed at 100 uA (110.4 mV at
+       ss_cold, clean-clone run), pending with four recorded attempts. ``make crossings`` runs the
        same bench at the crossing corners (design notes, Section 4).
    * - R4-2
      - A load step from 100 uA to 5 mA starves the diode while vbx is
@@ -387,8 +387,8 @@ named.
        power-down (XMUQ), and the wake-up count covers vbx's settling.
      - ``wakeup_long`` (wake-up after 1 ms of power-down, 0 and 5 mA):
        ``wake_long_overshoot`` and ``wake_long_ready_margin``;
-       ``iq_power_down`` (0.66 uA at ff_hot, where the upward path once
-       fought the clamp, design notes, note 1.24).
+       ``iq_power_down`` (0.66 uA at ff_hot in the clean-clone run, where the
+       upward path once fought the clamp, design notes, note 1.24).
    * - R4-4
      - The trial's pfet detector on vin fires the push on a rising line
        step.
@@ -397,18 +397,24 @@ named.
        rest level from a vss-referred replica; only the output mirrors sit
        on vin.
      - ``line_step`` prints the peak push and pull currents through copies
-       of the output devices: 17 nA and 30 pA at most (ff_hot), against the
-       microamps of a firing assist. ``wakeup_long`` prints the same
+       of the output devices: 17 nA and 30 pA at most (ff_hot, single
+       runs), against the microamps of a firing assist. ``wakeup_long`` prints the same
        currents in power-down and on the wake-up (``push_pd_ua``,
-       ``push_wake_ua``, ``pull_pd_ua``, ``pull_wake_ua``): 0.2 pA and
-       0.12 uA of push at tt once XMPQ holds the push off in power-down,
-       where it had lent 1.27 uA against the clamp on ``ea`` (design notes,
+       ``push_wake_ua``, ``pull_pd_ua``, ``pull_wake_ua``): in the
+       clean-clone run at most 0.48 nA of push in power-down and 1.36 uA on
+       the wake-up (ff_hot, no load), against the milliamp class of a push
+       on a load step, once XMPQ holds the push off in power-down, where it
+       had lent 1.27 uA against the clamp on ``ea`` (design notes,
        note 1.26).
    * - R4-5
      - The CI budget does not add up with 90 more psrr runs, the line step,
        the long wake-up and a slower filter.
      - moderate
      - The filter is 10 us with a fast path, so every transient keeps its
-       length; ``op_check`` settles within its window.
+       length; ``op_check`` settles within its window (0.11 mV at worst
+       over the mismatch samples). The first clean-clone run took 47 min,
+       27 of them in the regulation bench, whose sweep now keeps the end
+       points of the input range and three between them (design notes,
+       note 1.27).
      - ``.ci/run`` on a clean clone, timed in the README's run-time
        section; no row left CI.

@@ -70,29 +70,30 @@ select code 100 (tap4 at vin).
 The table below gives each row of the specification as the worst over the
 corners named. Every figure comes from the whole sign-off run
 `signoff run signoff/celer_rail.toml` made by `.ci/run` on a clean clone,
-with celer_core extracted from its layout and the other blocks as schematics.
-Rows marked open stand in `signoff/pending`.
+with celer_core extracted from its layout and the other blocks as schematics
+(the run's own report labels these rows "on the schematic"; the pending list
+holds that as a 'tool:' item). Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Level | Status |
 |---|---|---|---|---|---|
-| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.14 % | tt | extracted core | met |
-| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.32 % | ff_hot | extracted core | met |
-| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 2.01 % | ss_cold | extracted core | met |
-| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 21.1 dB | ss_cold | extracted core | open |
-| DC rejection at 100 uA | at least 50 dB | 67.5 dB | ff_hot | extracted core | met |
-| DC rejection at 5 mA | at least 50 dB | 60.2 dB | ss_cold | extracted core | met |
-| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 19.2 dB | ss_cold | extracted core | open |
-| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 8.1 dB | ss_cold | extracted core | missed |
-| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 52.3 deg | ff_hot | extracted core | met |
-| Load-step undershoot, 100 pF | at most 300 mV | 1690 mV | ss_cold | extracted core | open |
-| Load-step settling to 1 % | at most 5 us | 4.51 us | ss_cold | extracted core | met |
-| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 102 mV | ss_cold, 85 C | extracted core | met |
-| Start-up to 90 %, 10 us ramp | at most 30 us | 26.3 us | ss_cold | extracted core | met |
-| Start-up overshoot | at most 5 % | 1.63 % | ff_hot | extracted core | met |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V (typical) | at most 3 % | 0.26 % | tt | extracted core | met |
+| Output error, 0 to 5 mA, 1.65 to 1.95 V | at most 3 % | 0.69 % | ff_hot | extracted core | met |
+| Output error at 1 mA with mismatch, 30 samples | at most 3 % | 4.09 % (one sample of 30 at each corner) | ss_cold | extracted core | open |
+| Rejection at 100 kHz, 100 uA, 100 pF | at least 30 dB | 35.2 dB (36.5 tt, 41.6 ss_cold) | ff_hot | extracted core | met |
+| DC rejection at 100 uA | at least 50 dB | 64.6 dB | ff_hot | extracted core | met |
+| DC rejection at 5 mA | at least 50 dB | 64.7 dB | ss_cold | extracted core | met |
+| DC rejection spread, 100 uA to 5 mA | at most 6 dB | 27.6 dB (3.1 at tt and ff_hot) | ss_cold | extracted core | open |
+| Rejection at 1 MHz, 100 uA (stretch) | at least 20 dB | 14.7 dB | tt | extracted core | missed |
+| Phase margin, 0 to 5 mA, 0 and 100 pF | at least 50 deg | 51.3 deg | ff_hot | extracted core | met |
+| Load-step undershoot, 100 pF | at most 300 mV | 903 mV (830 tt, 885 ss_cold) | ff_hot | extracted core | open |
+| Load-step settling to 1 % | at most 5 us | 10.4 us | ss_cold | extracted core | open |
+| Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 65 mV | ss_cold, 85 C | extracted core | met |
+| Start-up to 90 %, 10 us ramp | at most 30 us | 21.3 us | ss_cold | extracted core | met |
+| Start-up overshoot | at most 5 % | 4.39 % | ff_hot | extracted core | met |
 | Bias start-up to 90 %, 10 us ramp | at most 30 us | 11.2 us | ss_cold | extracted core | met |
-| Quiescent current, no load | at most 40 uA | 38.6 uA | tt | extracted core | met |
-| Quiescent current, no load (stretch) | at most 25 uA | 38.6 uA | tt | extracted core | missed |
-| Model against transistors, rejection at 100 kHz, 100 uA | at most 3 dB | 0.48 dB | tt | model against extracted core | met |
+| Quiescent current, no load | at most 40 uA | 39.1 uA | tt | extracted core | met |
+| Quiescent current, no load (stretch) | at most 25 uA | 39.1 uA | tt | extracted core | missed |
+| Model against transistors, rejection at 100 kHz, 100 uA | at most 3 dB | 0.26 dB | tt | model against extracted core | met |
 | Logic bench failures | 0 | 0 | none | RTL | met |
 | Unknown outputs after reset | 0 | 0 | none | RTL | met |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 57.6 ns | flow corners | routed | met |
@@ -103,31 +104,39 @@ The project's own rows are listed below, from the same run.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| `phase_margin_mid_cload`: 3, 10 and 30 pF at every load | at least 50 deg | 52.1 deg (ff_hot, 100 uA, 3 pF) | met |
-| `phase_margin_knees`: 20, 40, 200 and 400 uA at 0 and 100 pF | at least 50 deg | 55.0 deg (ff_hot, 200 uA, 100 pF) | met |
-| `ringing_0pf`: 20 uA step at 0 pF, tt | at most 0.1 | 0.026 (no load) | met |
+| `phase_margin_mid_cload`: 3, 10 and 30 pF at every load | at least 50 deg | 54.2 deg (tt, 100 uA, 3 pF) | met |
+| `phase_margin_knees`: 20, 40, 200 and 400 uA at 0 and 100 pF | at least 50 deg | 50.1 deg (ff_hot, 200 uA, 100 pF) | met |
+| `gain_margin`, `gain_margin_mid_cload`, `gain_margin_knees`: the same points | at least 6 dB | 7.49 dB (ff_hot, 40 uA, 0 pF) | met |
+| `ringing_0pf`: 20 uA step at 0 pF, every corner | at most 0.1 | 0.044 (ss_cold, no load) | met |
+| `load_overshoot`: release from 5 mA to 100 uA in 1 us, 100 pF | at most 300 mV | 542 mV (ff_hot) | open |
+| `line_step`: input 1.65 to 1.95 V and back in 1 us, 100 uA and 5 mA, 100 pF | at most 50 mV | 110 mV (ss_cold, 100 uA); 47 mV at worst at 5 mA | open |
+| `psrr_100k_mismatch`: rejection at 100 kHz with 30 samples a corner | at least 30 dB | 14.7 dB (ss_cold; 28 of 90 samples below) | open |
 | `bias_start`: celer_bias alone, 1 ms ramp and live supply | at most 30 us | 0.066 us (ss_cold, live supply) | met |
-| `op_agreement`: DC solution against a start from a dead supply, 0, 1 and 5 mA | at most 1 mV | 0.00002 mV | met |
-| `op_agreement_mismatch`: as above at 5 mA, 30 samples | at most 1 mV | 0.00012 mV | met |
-| `regulation_mismatch`: output error at 0, 1 and 5 mA with mismatch | at most 3 % | 36.4 % (ss_cold, no load, 47 of 90 samples outside) | open |
-| `wake_ready_margin`: ready after the output is within 1 %, 0 and 5 mA | at least 10 us | 29.6 us (ss_cold, no load) | met |
-| `wake_overshoot`: output overshoot on wake-up | at most 5 % | 1.63 % (ff_hot, no load) | met |
-| `iq_power_down`: supply current in power-down | at most 1 uA | 0.63 uA (ff_hot) | met |
+| `op_agreement`: DC solution against a start from a dead supply, 0, 1 and 5 mA | at most 1 mV | 0.053 mV (ss_cold, 1 mA) | met |
+| `op_agreement_mismatch`: as above at 5 mA, 30 samples | at most 1 mV | 0.11 mV (ss_cold) | met |
+| `regulation_mismatch`: output error at 0, 1 and 5 mA with mismatch | at most 3 % | 84.1 % (ss_cold, no load; 69 of 90 samples outside) | open |
+| `wake_ready_margin`: ready after the output is within 1 %, 0 and 5 mA | at least 10 us | 22.9 us (ss_cold, no load) | met |
+| `wake_overshoot`: output overshoot on wake-up | at most 5 % | 2.74 % (ff_hot, no load) | met |
+| `wake_long_ready_margin`, `wake_long_overshoot`: wake-up after 1 ms of power-down | at least 10 us, at most 5 % | 29.9 us (ss_cold), 2.82 % (ff_hot) | met |
+| `iq_power_down`: supply current in power-down | at most 1 uA | 0.66 uA (ff_hot) | met |
 | `trim_step_min`, `trim_step_max`: step between adjacent trim codes, 1 mA | 0.5 to 1.5 % | 0.94 to 1.09 % | met |
 
 The drawn core has its own configuration, `signoff/celer_core.toml`. Its
 run (`signoff run signoff/celer_core.toml`) finds no Magic or KLayout DRC
-error, an LVS match in netgen and an area of 21,183 um2, and catches the
-planted layout fault. Its one row, the amplifier's DC gain from vref to `ea`
-at ss_cold, reads 55.3 dB (extracted) against the 66 dB that the design
-review's finding DR-5 asks for, and stands in the pending list.
+error, an LVS match in netgen and an area of 69,618 um2 (0.070 mm2, against
+a plan budget of 0.04 mm2 that no row holds), and catches the planted layout
+fault. Its one row, the amplifier's DC gain from vref to `ea` at ss_cold,
+reads 51.5 dB (extracted) against the 66 dB that the design review's finding
+DR-5 asks for, and stands in the pending list.
 
-The same run plants three faults in copies of the tree, and each is caught:
+The same run plants four faults in copies of the tree, and each is caught:
 Cc on the feedback-side folded node (`cc_on_nodeb`, fails `phase_margin`),
-Ma at twice MP's length (`ma_length`, fails `psrr_dc_100u`, 43.0 dB at ff_hot
-in a single psrr run of a patched copy of the tree, extracted core, and moves the model's DC rejection from 69.7 to
-43.9 dB there) and `ready` no longer cleared by enable low
-(`ready_not_cleared`, fails `logic_bench`).
+Ma at twice MP's length (`ma_length`, fails `psrr_dc_100u`, 30.7 dB at
+ff_hot in a single psrr run of a patched copy of the tree, extracted core),
+Mc's gate tied to `gate`, a self-cascode whose x follows the input
+(`mc_self_cascode`, fails `psrr_100k`, 18.3 dB at worst in the same kind of
+run), and `ready` no longer cleared by enable low (`ready_not_cleared`,
+fails `logic_bench`).
 
 The Celer-Rail design notes give the causes of the open rows and the
 recorded attempts on them, and the Celer-Rail design review findings list
