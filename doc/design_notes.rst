@@ -429,7 +429,8 @@ corner.
 
 *Fix.* The cancellation is set on the extracted core: the shift sink XMSB is
 0.8 of an nb unit (W 1.6 against the unit's 2, same L), which puts the
-extracted null at 50.2 / 54.5 / 43.2 dB (Section 5.2).
+extracted null at 50.2 / 54.5 / 43.2 dB (Section 5.2). With the later changes
+of Section 5.3 the clean-clone run reads 36.5 / 41.6 / 35.2 dB.
 
 1.24 Supply current in power-down over its row
 -----------------------------------------------
@@ -504,8 +505,10 @@ place of 21. In full 21-point sweeps at tt, ss_cold, ff_hot and two mismatch
 samples (ss_cold sample 10, ff_hot sample 3), at every load, the largest
 error stood at an end point and the output moved by 4.4 mV at most over the
 range, so the points dropped carried no figure. The seven-point deck gives
-the same figures as the 21-point one at ss_cold over 30 samples (accuracy
-4.09233 %, regulation_mismatch 84.0805 %) and takes 15 to 30 s a run.
+the same figures as the 21-point one at every corner over 30 samples (at
+ss_cold accuracy 4.09233 %, regulation_mismatch 84.0805 %) and takes 15 to
+30 s a run. The next clean-clone run of ``.ci/run`` took 24 min 11 s, with
+every figure equal to the first run's.
 
 1.28 Accuracy at 1 mA lost in one mismatch sample
 -------------------------------------------------
@@ -975,4 +978,17 @@ about 180 mV 0.2 us apart, which the drawn wiring's delay causes; the row
 stays pending at 110.7 mV (ss_cold). Neither assist fires on either edge: the largest
 push is 17 nA (ff_hot, 100 uA) and the largest pull 30 pA (ff_hot, 5 mA),
 against the microamps that a firing assist delivers.
+
+5.4 Figures of the clean-clone run
+----------------------------------
+
+The whole sign-off of ``.ci/run`` on a clean clone, core extracted, gives the
+rows of this section as follows: psrr_100k_mismatch 14.7 dB at ss_cold
+(18.8 dB tt, 19.7 dB ff_hot; 28 of 90 samples below 30 dB), load_undershoot
+830 / 885 / 903 mV (tt / ss_cold / ff_hot), load_overshoot 395 / 246 /
+542 mV, load_settle 5.38 / 10.38 / 4.85 us, line_step 99.2 / 110.4 / 97.2 mV
+at 100 uA and 27.6 / 24.5 / 47.2 mV at 5 mA, ringing_0pf 0.044 at worst,
+phase margin 51.3 deg (50.1 deg at the knees), gain margin 7.49 dB, start-up
+21.3 us at worst with 4.39 % of overshoot (ff_hot). Each missed row stands
+in the pending list with these figures.
 

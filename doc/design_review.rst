@@ -415,6 +415,6 @@ named.
        over the mismatch samples). The first clean-clone run took 47 min,
        27 of them in the regulation bench, whose sweep now keeps the end
        points of the input range and three between them (design notes,
-       note 1.27).
+       note 1.27); the next clean-clone run took 24 min 11 s.
      - ``.ci/run`` on a clean clone, timed in the README's run-time
        section; no row left CI.

@@ -179,9 +179,13 @@ the two transistor decks at 100 uA and 100 pF and prints the figures below.
 Any failed run, error in an ngspice log or missing table exits with 1. A run
 takes about 18 s with the core as a schematic. The figures in this table come
 from ``signoff sim signoff/celer_rail.toml model --corner tt,ss_cold,ff_hot
---schematic``, with the gain stage of circuits/celer_gain.spice (cascode Mc,
-filtered vbx). The extracted core was not run: ``make layout`` stops at
-"XMC is in 0 groups" until the core is redrawn for the new gain stage.
+--schematic``, with the first gain stage with the cascode Mc and the filtered
+vbx, before the shift was set on the extracted core and the fast paths and
+the slew assist were resized (Celer-Rail design notes, notes 1.23 to 1.26);
+they were not run again on the present circuit. On the present circuit, with
+the redrawn core extracted, ``model_agreement`` reads 0.26 dB at tt in the
+whole sign-off run of ``.ci/run`` on a clean clone, and the model's records
+(``make model-records``, tt, extracted core) drew the datasheet's curves.
 
 .. list-table::
    :header-rows: 1

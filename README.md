@@ -193,10 +193,15 @@ verdict, and only SIGNOFF PASS is signed off. While rows stand in
 ## 4. Run time
 
 On the 8-core machine that CI uses, `.ci/run` on a fresh clone with an empty
-HOME took 24 min 29 s in all (174 min of processor time), most of it the
-regulation and operating-point runs on the extracted core, whose DC sweeps
-are five times slower than on the schematic (design notes, note 1.13). The
-budget is 30 minutes for CI.
+HOME took 24 min 11 s in all (171 min of processor time), against a budget of
+25 minutes. The signoff run of celer_rail spent 22 min in its rows, most of
+its processor time in the regulation runs (59 min), the operating-point runs
+(41 min) and the psrr deck's 93 runs (22 min), all on the extracted core,
+whose DC points each restart from gmin stepping (design notes, notes 1.13
+and 1.27). The first clean-clone
+run with the cascoded diode took 47 min 25 s, 27 of them in the regulation
+bench, before that bench kept only the end points of its input range and
+three points between them.
 
 ## 5. Layout of the repository
 
