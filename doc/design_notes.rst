@@ -525,7 +525,11 @@ supply (150 us, the sample's deck with the supply ramped over 10 us) settles
 to the same levels, so both are states of the circuit and not of the DC
 solver. The gain stage's fast paths and the slew assist are at rest in both
 samples (trip below 42 mV, the push gate within 27 mV of vin, the pull gate
-at vss), so the error lies in the amplifier or its bias.
+at vss), so the error lies in the amplifier or its bias. The amplifier's
+inner nodes at no load (operating points of the same decks) show the tracked
+feed awake in sample 14 (the node tracked at 0.62 V against 0.02 V nominal, with the
+output at the input) and, in sample 17, the start-up tail fully on (its
+excess node at 0.45 V) while ``ea`` stays at 0.16 V with fb 0.59 V below vref.
 
 *Attempt.* The tail base back at a whole nb unit (the circuit before the
 cascoded diode) was run for stability at ff_hot: 43.3 deg at no load with
