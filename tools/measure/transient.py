@@ -19,7 +19,9 @@ EDGE = 1e-6
 LINE_UP = 10e-6
 LINE_DOWN = 40e-6
 LINE_END = 70e-6
-LINE_PROBE_MIN = 0.1   # V, the lowest rest level of the push gate that counts as found
+
+# lowest rest level (V) of the push gate of benches/assist_probe.inc that counts as found
+ASSIST_PROBE_MIN = 0.1
 
 # enable edge of the wake-up bench, shared with benches/wakeup.sp
 WAKE_EN = 10e-6
@@ -40,6 +42,11 @@ def _window(time, values, start, stop):
     if len(picked) < 2:
         raise MeasureError(f"fewer than two samples between {start:g} s and {stop:g} s")
     return picked
+
+
+def peak(time, values, start, stop):
+    """Largest value over [start, stop]."""
+    return max(v for _, v in _window(time, values, start, stop))
 
 
 def mean(time, values, start, stop):
@@ -87,7 +94,7 @@ def undershoot(time, values, before, start, stop):
 def overshoot(time, values, start, stop, final_span):
     """Peak over [start, stop] above the mean of the last final_span seconds before stop."""
     final = mean(time, values, stop - final_span, stop)
-    return max(v for _, v in _window(time, values, start, stop)) - final
+    return peak(time, values, start, stop) - final
 
 
 def deviation(time, values, before, start, stop):
@@ -136,7 +143,7 @@ def check_assist_probe(folder, table, index):
         if name not in table:
             raise MeasureError(f"{folder / 'tran.dat'}: no column {name}")
     # the push gate rests a threshold or two below vin; 0 V means that the deck found neither name of it
-    if table["dq"][index] < LINE_PROBE_MIN:
+    if table["dq"][index] < ASSIST_PROBE_MIN:
         raise MeasureError(f"{folder / 'tran.dat'}: the assist's push gate reads {table['dq'][index]:.3g} V at rest, "
                            "so the deck did not reach the assist's nodes")
 
@@ -151,8 +158,8 @@ def line_step(folder):
     # the first microsecond holds the start from the operating point, not the assist
     return {
         "line_step_mv": max(rise, fall) * 1e3,
-        "push_peak_ua": max(v for _, v in _window(time, table["push"], 1e-6, LINE_END)) * 1e6,
-        "pull_peak_ua": max(v for _, v in _window(time, table["pull"], 1e-6, LINE_END)) * 1e6,
+        "push_peak_ua": peak(time, table["push"], 1e-6, LINE_END) * 1e6,
+        "pull_peak_ua": peak(time, table["pull"], 1e-6, LINE_END) * 1e6,
     }
 
 
@@ -194,16 +201,16 @@ def wake_figures(time, vout, ready, enable, quiet_from):
     high = max(ready)
     if high < 1.0:
         raise MeasureError("ready never rose")
-    if max(v for _, v in _window(time, ready, quiet_from, enable)) > 0.5 * high:
+    if peak(time, ready, quiet_from, enable) > 0.5 * high:
         raise MeasureError("ready was high before enable")
     wake = settle_time(time, vout, enable, stop, 0.01, 5e-6)
     ready_at = first_crossing(time, ready, 0.5 * high, enable) - enable
-    peak = max(v for _, v in _window(time, vout, enable, stop))
+    top = peak(time, vout, enable, stop)
     return {
         "wake_us": wake * 1e6,
         "ready_us": ready_at * 1e6,
         "ready_margin_us": (ready_at - wake) * 1e6,
-        "wake_overshoot_pct": max(0.0, (peak - final) / final * 100),
+        "wake_overshoot_pct": max(0.0, (top - final) / final * 100),
     }
 
 
@@ -230,8 +237,8 @@ def wakeup_long(folder):
     rest = next(k for k, t in enumerate(time) if t >= PD_AT - 5e-6)
     check_assist_probe(folder, table, rest)
     for name in ("push", "pull"):
-        figures[f"{name}_pd_ua"] = max(v for _, v in _window(time, table[name], PD_AT + 2e-6, WAKE_AGAIN)) * 1e6
-        figures[f"{name}_wake_ua"] = max(v for _, v in _window(time, table[name], WAKE_AGAIN, time[-1])) * 1e6
+        figures[f"{name}_pd_ua"] = peak(time, table[name], PD_AT + 2e-6, WAKE_AGAIN) * 1e6
+        figures[f"{name}_wake_ua"] = peak(time, table[name], WAKE_AGAIN, time[-1]) * 1e6
     return figures
 
 
