@@ -24,7 +24,8 @@ MP's output conductance and on the loop gain.
 
 A cascode Mc inside Ma's diode removes most of that output conductance from
 the rejection. Ma's drain x sits under Mc, whose gate vbx is the pass gate
-less a shift of 0.1 to 0.3 V, filtered at 16 kHz. x is then quiet, Ma's
+less a shift of 0.14 V at 100 uA and 0.45 V at 5 mA (operating points of the
+extracted psrr deck at ss_cold), filtered at 16 kHz. x is then quiet, Ma's
 source-drain voltage carries the ripple as MP's does, and the pass gate moves
 by just the amount that cancels MP's gds current. The shift has a fixed part,
 set on the extracted core where the cancellation is deepest, and a part that
@@ -35,7 +36,9 @@ power-down vbx is held at vss so that the diode wakes closed.
 A slew assist, celer_boost, pushes the amplifier output up when the output
 falls fast and pulls it down when the output rises fast. Its detectors take
 the output through small MIM capacitors and are referred to vss, so a step of
-the input fires neither; it draws about 1 uA at rest.
+the input fires neither. At rest it draws 0.55 / 0.95 / 1.31 uA at ss_cold /
+tt / ff_hot (quiescent, schematic, with and without celer_boost in a scratch
+copy), over the plan's 1 uA at ff_hot.
 
 The amplifier's bias follows the load. MT, a 1/80 copy of MP on the same gate,
 feeds its current through a cascode into the amplifier. A dead zone keeps the

@@ -850,8 +850,10 @@ celer_boost adds a class-B push into ``ea`` from a common-gate detector whose
 source takes vout through a 1 pF MIM (the rate push), a level push from a
 replica-referred detector enabled from fb, and a rate pull, every detector
 referred to vss and every current a copy of an nb sub-unit; a weak device
-precharges the rate detector's source at start-up. Its rest current is about
-1 uA. The amplifier gained a start-up tail from a side pair.
+precharges the rate detector's source at start-up. Its rest current is 0.55 /
+0.95 / 1.31 uA at ss_cold / tt / ff_hot (quiescent, schematic, the regulator
+with and without celer_boost in a scratch copy), over the plan's 1 uA at
+ff_hot. The amplifier gained a start-up tail from a side pair.
 
 The figures in this section are from single-bench runs
 (``signoff sim signoff/celer_rail.toml BENCH --corner CORNER``) with the core
@@ -935,9 +937,9 @@ load_undershoot, at most 300 mV:
 
 The row stays pending at 798 / 849 / 895 mV, with 672 / 710 / 679 mV the best
 recorded (attempt 4, whose start-up overshot at a crossing corner). The loop passes through ``ea``,
-which carries M13's 31 pF, so the push must deliver about 1 mA for 100 ns,
-and the diode starves while vbx moves from its 100 uA level (0.92 V at tt) to
-its 5 mA level (0.48 V).
+which carries M13's 31 pF, so by estimate the push must deliver about 1 mA
+for 100 ns, and the diode starves while vbx moves from its 100 uA level to its
+5 mA level (0.92 to 0.48 V at tt in the traces of attempt 3, extracted).
 
 load_overshoot, at most 300 mV (project row):
 

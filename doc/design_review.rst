@@ -369,7 +369,8 @@ named.
      - serious
      - The same clamp acts within 0.2 to 0.5 us of the step; the
        load-tracked sink acts on the shift string, whose node s the clamp
-       follows. vbx moves about 0.45 V between the two loads at tt.
+       follows. vbx moves by 0.53 V between 100 uA and 5 mA at
+       ss_cold (operating points of the extracted psrr deck).
      - ``make vbx-held`` (stability at 5 mA, 0 and 100 pF, with vbx held at
        its 100 uA level, schematic, run before the load-tracked sink was
        doubled): 11 / -20, 24 / -11 and 3 / -24 degrees at 0 / 100 pF
