@@ -272,7 +272,7 @@ The phase margin is the smallest over every unity crossing at 0, 100 uA,
      - 21.3 us
      - ss_cold
      - met
-   * - Start-up overshoot
+   * - Start-up overshoot, 10 us ramp
      - at most 5 %
      - 4.4 %
      - ff_hot
@@ -305,6 +305,9 @@ slew assist cuts the undershoot from 1.7 to 1.9 V to 0.83 to 0.90 V, and the
 output rings near 5 MHz until the bias settles. A line step of 0.3 V in 1 us
 moves the output by at most 47 mV at 5 mA and 110 mV at 100 uA, and fires
 neither assist.
+
+The start-up rows are taken with a 10 us supply ramp. With a 1 us ramp at
+ff_hot or a 1 ms ramp at ss_cold (no load, 100 pF) the overshoot exceeds 5 %.
 
 5. Power-down and wake-up
 =========================

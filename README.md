@@ -89,7 +89,7 @@ holds that as a 'tool:' item). Rows marked open stand in `signoff/pending`.
 | Load-step settling to 1 % | at most 5 us | 10.4 us | ss_cold | extracted core | open |
 | Dropout at 5 mA, ss, -40 and 85 C | at most 220 mV | 65 mV | ss_cold, 85 C | extracted core | met |
 | Start-up to 90 %, 10 us ramp | at most 30 us | 21.3 us | ss_cold | extracted core | met |
-| Start-up overshoot | at most 5 % | 4.39 % | ff_hot | extracted core | met |
+| Start-up overshoot, 10 us ramp | at most 5 % | 4.39 % | ff_hot | extracted core | met |
 | Bias start-up to 90 %, 10 us ramp | at most 30 us | 11.2 us | ss_cold | extracted core | met |
 | Quiescent current, no load | at most 40 uA | 39.1 uA | tt | extracted core | met |
 | Quiescent current, no load (stretch) | at most 25 uA | 39.1 uA | tt | extracted core | missed |
