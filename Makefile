@@ -10,7 +10,7 @@ CORE_CONFIG := signoff/celer_core.toml
 FROZEN_PSRR      := --schematic --corner tt,ss_cold,ff_hot -j 4
 FROZEN_STABILITY := --schematic --corner tt,ss_cold,ff_hot --at iload=100u --at cload=0,3p,10p,30p,100p -j 4
 HELD_CORNERS     := tt ss_cold ff_hot
-BENCHES := regulation psrr stability load_step dropout startup quiescent ringing bias_start op_check wakeup trim wakeup_long
+BENCHES := regulation psrr stability load_step dropout startup restart quiescent ringing bias_start op_check wakeup trim wakeup_long
 TYPICAL_BENCHES := $(BENCHES) line_step
 TYPICAL_LEVEL   ?=
 

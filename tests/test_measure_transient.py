@@ -334,3 +334,75 @@ def test_wakeup_long_without_a_first_wake_fails(tmp_path):
     wake_long_table(tmp_path, first_final=0.3)
     with pytest.raises(MeasureError, match="first wake failed"):
         transient.wakeup_long(tmp_path)
+
+
+# restart after a power-off
+
+def restart_table(path, off=3e-6, dip=0.3, bump=0.07, before=1.4, supply_back=True):
+    """Settled at 1.4 V, supply down over 1 us from RESTART_DOWN, off for off, 10 us ramp.
+
+    The output falls to dip while the supply is off, rises linearly to 1.4 V over 20 us
+    from the ramp's start, with a 1 us bump on top 25 us after it.
+    """
+    down = transient.RESTART_DOWN
+    ramp = down + 1e-6 + off
+    time = grid(ramp + 60e-6, 20e-9)
+
+    def supply(t):
+        if t <= down:
+            return 1.8
+        if t <= down + 1e-6:
+            return 1.8 * (1 - (t - down) / 1e-6)
+        if t <= ramp or not supply_back:
+            return 0.0
+        return min(1.8, 1.8 * (t - ramp) / 10e-6)
+
+    def vout(t):
+        if t <= down:
+            return before
+        if t <= ramp:
+            return before + (dip - before) * min(1.0, (t - down) / 1e-6)
+        rise = min(1.4, dip + (1.4 - dip) * (t - ramp) / 20e-6)
+        return rise + (bump if ramp + 25e-6 <= t < ramp + 26e-6 else 0.0)
+
+    write(path / "tran.dat", ["time", "v(vout)", "v(sup)"],
+          [time, [vout(t) for t in time], [supply(t) for t in time]])
+    return ramp
+
+
+@pytest.mark.parametrize("off", [3e-6, 1e-3])
+def test_restart_known_answer(tmp_path, off):
+    restart_table(tmp_path, off=off)
+    figures = transient.restart(tmp_path)
+    # 1.26 V is reached when 0.3 + 1.1 * t / 20 us crosses it: t = 17.45 us
+    assert figures["restart_us"] == pytest.approx(20.0 * (1.26 - 0.3) / 1.1, rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(5.0, rel=0.01)
+    assert figures["vout_off_v"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_restart_above_the_level_at_the_ramp_counts_zero(tmp_path):
+    restart_table(tmp_path, dip=1.3, bump=0.0)
+    assert transient.restart(tmp_path)["restart_us"] == 0.0
+
+
+def test_restart_without_a_settled_output_fails(tmp_path):
+    restart_table(tmp_path, before=0.5)
+    with pytest.raises(MeasureError, match="not regulating"):
+        transient.restart(tmp_path)
+
+
+def test_restart_with_the_supply_never_back_fails(tmp_path):
+    restart_table(tmp_path, supply_back=False)
+    with pytest.raises(MeasureError, match="never goes off and comes back"):
+        transient.restart(tmp_path)
+
+
+def test_restart_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such result file"):
+        transient.restart(tmp_path)
+
+
+def test_restart_garbled_table_fails(tmp_path):
+    (tmp_path / "tran.dat").write_text("time v(vout) v(sup)\n0.0 1.4 1.8\n1e-6 1.4\n")
+    with pytest.raises(MeasureError, match="columns"):
+        transient.restart(tmp_path)

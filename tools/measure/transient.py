@@ -30,6 +30,9 @@ WAKE_EN = 10e-6
 PD_AT = 100e-6
 WAKE_AGAIN = 1100e-6
 
+# supply's fall in the restart bench, shared with benches/restart.sp
+RESTART_DOWN = 5e-6
+
 # small-step bench timing, shared with benches/ringing.sp
 RING_STEP = 1e-6
 RING_END = 4e-6
@@ -178,6 +181,34 @@ def startup(folder):
     }
 
 
+def restart(folder):
+    """Start-up figures of the ramp that follows a power-off of the settled regulator.
+
+    The ramp starts at the last sample where the supply stands within 1 mV of 0 V.
+    """
+    table = read_table(folder / "tran.dat")
+    time, vout, supply = table["time"], table["v(vout)"], table["v(sup)"]
+    stop = time[-1]
+    before = mean(time, vout, RESTART_DOWN - 1e-6, RESTART_DOWN)
+    if before < 1.0:
+        raise MeasureError(f"the output stands at {before:.3f} V before the power-off: it was not regulating")
+    off = [k for k, v in enumerate(supply) if abs(v) <= 1e-3]
+    if not off or off[-1] == len(time) - 1:
+        raise MeasureError("the supply never goes off and comes back")
+    ramp = time[off[-1]]
+    final = mean(time, vout, stop - 5e-6, stop)
+    if final < 1.0:
+        raise MeasureError(f"the output ends at {final:.3f} V: it never started again")
+    level = 0.9 * final
+    at_ramp = vout[off[-1]]
+    start = 0.0 if at_ramp >= level else first_crossing(time, vout, level, ramp) - ramp
+    return {
+        "restart_us": start * 1e6,
+        "overshoot_pct": max(0.0, (peak(time, vout, ramp, stop) - final) / final * 100),
+        "vout_off_v": at_ramp,
+    }
+
+
 def ringing(folder):
     table = read_table(folder / "tran.dat")
     return {"ringing_ratio": ringing_ratio(table["time"], table["v(vout)"], RING_STEP, RING_END)}
@@ -242,7 +273,7 @@ def wakeup_long(folder):
     return figures
 
 
-BENCHES = {"wakeup": wakeup, "wakeup_long": wakeup_long, "load_step": load_step, "line_step": line_step, "startup": startup, "ringing": ringing, "quiescent": quiescent}
+BENCHES = {"wakeup": wakeup, "wakeup_long": wakeup_long, "load_step": load_step, "line_step": line_step, "startup": startup, "restart": restart, "ringing": ringing, "quiescent": quiescent}
 
 
 def main(argv):
