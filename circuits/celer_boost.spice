@@ -40,6 +40,7 @@ XMRQA  vbp    vbp    rq     vss   sky130_fd_pr__nfet_01v8  w=2 l=0.5 nf=4 ad=0.2
 XMRQB  rq     rq     vss    vss   sky130_fd_pr__nfet_01v8  w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
 XMDQ   dq     vbp    sp     vss   sky130_fd_pr__nfet_01v8  w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSQ   sp     nb     vss    vss   sky130_fd_pr__nfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ rest current, one sub-unit
+XCQ    vbp    vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: vbp rises at 0.1 V/us as the bias comes up, so sp's 1 pF charges with less than the push's threshold
 * sp starts at vss and must rise to its rest level once vbp is up. Through MDQ
 * alone that charge would come from dq and fire the push during start-up
 * (17.6 % overshoot at ss, -40 C, 1.65 V with passives low). MSU, a quarter of
@@ -125,5 +126,23 @@ XMPON  nd     dn     vin    vin   sky130_fd_pr__pfet_01v8  w=5 l=0.5 nf=1 ad=1.4
 XMKN   nd     nb     vss    vss   sky130_fd_pr__nfet_01v8  w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNDN  nd     nd     vss    vss   sky130_fd_pr__nfet_01v8  w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPULL ea     nd     vss    vss   sky130_fd_pr__nfet_01v8  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ----------------------------------------------------------------------------
+* Hold while the bias is down
+* ----------------------------------------------------------------------------
+
+* After a power-off ea, vbp and the detector nodes keep their charge for a
+* millisecond and more, and on the next supply ramp the push mirror, with
+* nothing holding dq, fired into ea while M13 dragged the pass gate down
+* (15 to 24 % of overshoot). A rising supply lifts hold through XMHC until
+* the bias runs and one nb unit pulls it back to vss. Meanwhile ea is held at
+* vss and dq at vin, so the amplifier alone starts the output, from a
+* defined state. With the supply steady, hold rests at vss and costs nothing.
+XMHC   hold   vin    sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, about 70 nA on a 10 us ramp, against nA of an nb unit whose gate keeps 0.4 V
+XMHN   hold   nb     vss    vss   sky130_fd_pr__nfet_01v8  w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one nb unit
+XMHE   ea     hold   vss    vss   sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties 31 pF of ea within 1 us with hold at 0.5 V
+XMHIP  holdb  hold   vin    vin   sky130_fd_pr__pfet_01v8  w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHIN  holdb  hold   vss    vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHQ   dq     holdb  vin    vin   sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ push off, as XMPQ
 
 .ends celer_boost

@@ -36,23 +36,34 @@ XMTL6  xtail  nb     vss   vss   sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0
 
 * The output ramps at I_tail/(Cc + C1 dv_ea/dv_out) while the pair is fully
 * steered, which half a unit at no load makes 40 us at ss_cold. A side pair
-* on the same inputs adds tail current only while fb stands more than about
-* 40 mV below vref: its vref side carries half of one unit at balance, and
-* only its excess over three quarters of a unit reaches the tail, times four.
-* Four holds the start-up overshoot at ff_hot near 3 %.
+* on the same inputs adds tail current only while fb stands well below vref,
+* and its excess over three quarters of the side tail reaches the tail, times
+* seven. The fb side is eight fingers against one, so the vref side passes
+* three quarters only with fb n Ut ln 24 low (about 90 mV cold and 130 mV
+* hot), and the extra current ends earliest where the ramp is fastest.
 XMSA   sidea   inp    stail  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ side pair, small against the main pair
-XMSB   vin     inn    stail  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMST   stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one nb unit
+XMSB   vin     inn    stail  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=1  nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ eight fingers on fb against one on vref, one device so fb carries one wire
+
+* The side tail and the threshold are one quarter-unit device, so the excess
+* keeps its share at every corner. A whole-unit side tail against quarter
+* units at L 4 left 21 nA a copy at ss_cold and 98 nA at ff_hot.
+XMST1  stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ side tail, four quarter units
+XMST2  stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST3  stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST4  stail   nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD   sidea   sidea  vin    vin  sky130_fd_pr__pfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror
 XMSC   excess  sidea  vin    vin  sky130_fd_pr__pfet_01v8     w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSK1  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ threshold, three quarter units
 XMSK2  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSK3  excess  nb     vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSE   excess  excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ excess diode
-XMSM1  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ four copies into the tail
+XMSM1  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ seven copies into the tail
 XMSM2  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSM3  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSM4  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM5  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM6  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSM7  tail    excess vss    vss  sky130_fd_pr__nfet_01v8     w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Input pair

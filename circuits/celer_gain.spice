@@ -173,7 +173,7 @@ XMU4  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29
 XMU5  ud    vbx   ut   vss  sky130_fd_pr__nfet_01v8_lvt  l=1  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMUP  ud    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror, rests high at up
 XMUO  up    ud    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMUC  vbx   up    vin  vin  sky130_fd_pr__pfet_01v8  l=8  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 1 uA, 0.2 V/us on 5 pF
+XMUC  vbx   up    vin  vin  sky130_fd_pr__pfet_01v8  l=2  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 4 uA, 0.8 V/us on 5 pF, so vbx has arrived when the output has
 XMUQ  up    pdb   vin  vin  sky130_fd_pr__pfet_01v8  l=0.15  w=0.42  nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ off in power-down, where the pair has no tail and up would float low against the clamp
 
 * Power-down: vbx to vss, so Mc wakes as a closed switch

@@ -536,6 +536,63 @@ cascoded diode) was run for stability at ff_hot: 43.3 deg at no load with
 100 pF, so it was not kept. The cause is not traced, and the row stands in
 the pending list with these figures.
 
+1.29 Overshoot on a restart after a power-off
+--------------------------------------------
+
+With the supply dropped to 0 V in 1 us and brought back on a 10 us ramp,
+pd low, the settled regulator overshot by 23.5 % at tt after 3 us off
+(16.3 % ss_cold, 19.2 % ff_hot) and by 14.4 / 16.3 / 4.6 % after 1 ms off,
+no load, 100 pF. The start-up from a dead supply at ss, 1.95 V, 85 C read
+5.56 % (restart and startup benches, extracted core, single runs). The
+start-up bench begins with every node at 0 V, and the wake-up benches start
+in power-down, where the clamps empty the core, so no bench had ramped the
+supply of a regulator that had run.
+
+*Cause.* Without the bias nothing holds the push mirror's gate dq at vin.
+The rate detector's gate vbp keeps 0.2 to 0.45 V through the outage, so the
+push fed ``ea`` while the supply ramped, and M13 pulled the pass gate down
+until the output followed the input. ``ea`` itself keeps 0.2 to 0.4 V for a
+millisecond and more. Scratch runs of the 1 ms deck at tt with nodes shorted
+to vss during the outage (extracted netlist) read 1.35 % with every core node
+reset, 1.85 % with the assist's nodes alone, 3.47 % with vbp alone and 4.6 %
+with ``ea`` alone. The start-up from a dead supply had leaned on the same
+push, which lifted ``ea`` to about 0.2 V during the ramp (tt). The start-up
+tail meant to carry it delivered a fifth of its design current at ss_cold:
+its whole-unit side tail and its quarter-unit threshold devices at L 4 did
+not match, which left 21 nA a copy at ss_cold against 98 nA at ff_hot
+(schematic operating points with fb at 0.2 V).
+
+*Fix.* A hold node in celer_boost is lifted through 0.4 pF by a rising
+supply and pulled to vss by one nb unit once the bias runs. While it is up,
+``ea`` is held at vss and dq at vin, and a 1 pF capacitor on vbp makes vbp
+rise at about 0.1 V/us after the bias, so the detector's 1 pF source charges
+with less than the push's threshold. The amplifier's start-up tail then starts
+the output alone. Its side tail is now four of the threshold's quarter-unit
+devices, with seven copies into the tail, and the side pair's fb side is
+eight devices against one, so the extra tail current ends with fb 90 to
+130 mV below vref, earliest at the hot corner where the ramp is fastest. The
+cascode bias's upward path is four times stronger (XMUC at L 2), because vbx
+still rising after the output had arrived pushed the output past its level.
+With the supply steady, hold rests at vss and draws nothing.
+
+*Attempts* (overshoot after 3 us off at ff_hot, and time to 90 % of the
+start-up at ss_cold, no load, 100 pF, extracted core, single runs):
+
+1. The hold alone: 3.05 % and 41.7 us (the push no longer lifted ``ea``).
+2. The matched side tail, four copies: 5.43 % and 28.0 us.
+3. Eight fb devices against one, six copies: 4.65 % and 28.2 us.
+4. As 3 with the stronger upward path: 3.46 % and 28.3 us.
+5. As 4 with seven copies: 4.23 % and 26.9 us (kept); eight copies gave
+   5.15 % and 25.7 us.
+
+With the circuit as kept, the restart rows read at worst 4.23 % (ff_hot,
+3 us off, no load, 100 pF) and 26.5 us (ss_cold, 1 ms off, 0 pF) over the
+24 points; the start-up rows read 26.9 us (ss_cold) and 3.48 % (ff_hot), and
+at ss, 1.95 V, 85 C 21.2 us and 1.16 %. A 1 us ramp at ff_hot now overshoots by
+3.5 %, and a 1 ms ramp at ss_cold by 6.3 %, where the hold, lifted only by
+the ramp's slope, no longer rises (scratch copies of the startup deck, no
+load, 100 pF).
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 

@@ -419,3 +419,26 @@ named.
        note 1.27); the next clean-clone run took 24 min 11 s.
      - ``.ci/run`` on a clean clone, timed in the README's run-time
        section; no row left CI.
+
+6. Faults found after sign-off
+==============================
+
+The faults below were found by runs outside the sign-off's rows, after the
+amendments above had been built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S-1
+     - Restart after power-off: ``ea``'s kept charge and the unbiased push
+       overshoot 23.5 % (tt).
+     - serious
+     - Hold node keeps ``ea`` and the push off until the bias runs; matched
+       start-up tail.
+     - Restart rows; start-up rows at 1.95 V, 85 C.

@@ -861,9 +861,12 @@ def draw(levels, cap, geometry, ports):
     for mim, top, bottom, y1, _ in placed:
         spans[top].append(y1 + U(mim.l) // 2)
 
-    # trunks right of the stack, each clear of the levels it passes and of the trunks before it
+    # trunks right of the stack, each clear of the levels it passes and of the trunks before it. Nets
+    # with a line in the stack come first, so a line from the stack to its trunk never meets the
+    # line of a side-column net, which runs right from a trunk further out.
     trunk_x, taken = {}, []
-    for net in sorted(right_nets, key=lambda net: min(spans[net])):
+    in_stack = {net for net, *_ in routes}
+    for net in sorted(right_nets, key=lambda net: (net not in in_stack, min(spans[net]))):
         y1, y2 = min(spans[net]) - BUS_GAP, max(spans[net]) + BUS_GAP
         x = edge(stack, y1, y2) + BUS_GAP
         for tx, ty1, ty2, w in taken:
