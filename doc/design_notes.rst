@@ -593,6 +593,50 @@ at ss, 1.95 V, 85 C 21.2 us and 1.16 %. A 1 us ramp at ff_hot now overshoots by
 the ramp's slope, no longer rises (scratch copies of the startup deck, no
 load, 100 pF).
 
+1.30 Phase margin at 0 pF with the input high
+---------------------------------------------
+
+With typical and slow transistors at 1.8 and 1.95 V, 13 of 168 stability
+points (0 to 5 mA, 0 and 100 pF, -40, 27 and 85 C) fell below 50 degrees,
+every one at 0 pF and 100 uA or less: 41.5 deg with 5.93 dB of gain margin
+at ss, 1.95 V, -40 C, 40 uA (stability bench, extracted core, single run of
+the points of ``phase_margin_input_range``). The three corners of the
+sign-off had never combined slow transistors with the high input.
+
+*Cause.* At light load and 0 pF the output node is damped only by MP's
+output conductance, which falls as the input rises. At ss, -40 C, 40 uA the
+gain stage sits almost as at 1.65 V while MP's source-drain voltage goes
+from 0.25 to 0.55 V. An AC-only 100 kohm from the output to ground gave
+50.6 deg (schematic), so the phase is lost at the output node.
+
+*Attempts* (ss, 1.95 V, -40 C, 40 uA, 0 pF, scratch copies):
+
+1. A larger fixed shift (XMSB W 1.6, 2.0, 2.4), schematic: 44.3, 47.4 and
+   49.6 deg as Ma's Vsd went from 0.098 to 0.172 V; at W 2.0 the rejection
+   at 100 kHz fell from 37.8 to 32.5 dB at ss, 1.65 V and from 32.8 to
+   29.1 dB at ff, 1.65 V. Not kept.
+2. Mc at one, two and four times its width with the shift at W 1.6 or 2.0,
+   schematic: the margin follows Ma's Vsd alone, 50.9 deg at best. Not
+   kept.
+3. A shift that follows the input (an ideal 1 or 2 Mohm from s to vss with
+   XMSB cut), schematic: 50.9 and 56.0 deg, with Ma's Vsd far off the
+   rejection null at 1.65 V. Not kept.
+4. The gate damping's RC, schematic: four times the resistor gave 53.8 deg;
+   a larger capacitor lowers the gate pole and costs margin at ff_hot,
+   100 pF, 200 uA, and a smaller one costs gain margin.
+5. The resistor alone, extracted: L 13, 17 and 20 gave 50.9, 53.3 and
+   54.7 deg with 7.17, 6.84 and 6.63 dB.
+
+*Fix.* XRZ is 4.2 kohm (L 17), which puts the RC corner just above the
+light-load crossing at 0 pF, where its lead makes up for the output node's
+damping. The start-up changes of note 1.29 took 0.2 deg from ff_hot,
+100 pF, 200 uA (49.9 deg), and XCZ went from 6 to 5.2 pF for it (50.14 deg;
+CZ at 4.6 pF gave the same there and 50.2 deg at the 0 pF point). In a
+stability run of every row's points at the three corners (extracted core)
+the input-range points read 51.5 deg and 6.96 dB at worst (ss, 1.95 V,
+-40 C, 40 uA, 0 pF; 6.84 dB at 100 uA), and every point at 100 pF holds,
+50.14 deg at worst (ff_hot, 200 uA).
+
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
 

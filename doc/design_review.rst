@@ -442,3 +442,10 @@ amendments above had been built.
      - Hold node keeps ``ea`` and the push off until the bias runs; matched
        start-up tail.
      - Restart rows; start-up rows at 1.95 V, 85 C.
+   * - S-2
+     - Phase margin at 0 pF and light load, input 1.8 to 1.95 V, slow
+       transistors: 41.5 deg.
+     - serious
+     - Gate damping resistor 4.2 kohm, capacitor 5.2 pF, corner above the
+       light-load crossing.
+     - ``phase_margin_input_range``, ``gain_margin_input_range``.
