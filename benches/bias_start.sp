@@ -34,6 +34,8 @@ cnc nc 0   68f   $ two mirror cascodes, 8 um2
 * both nodes start at vss with the supply.
 .ic v(nb)=0 v(pb)={vstart}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

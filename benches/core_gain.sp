@@ -24,6 +24,8 @@ cload vout 0 100p
 lfb fbdc fb 1g
 cfb fb 0 1
 
+.options klu
+
 .control
 set num_threads=1
 op

@@ -14,6 +14,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 iload vout 0 0
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 

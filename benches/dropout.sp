@@ -12,6 +12,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 bload vout 0 i = 5m * tanh(v(vout) / 0.1)
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 op

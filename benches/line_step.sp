@@ -18,6 +18,8 @@ cload vout 0 100p
 * ----------------------------------------------------------------------------
 .include benches/assist_probe.inc
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

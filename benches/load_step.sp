@@ -13,6 +13,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 iload vout 0 pwl(0 100u 2u 100u 3u 5m 43u 5m 44u 100u 84u 100u)
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

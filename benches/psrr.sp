@@ -18,6 +18,8 @@ x2 vin2 vout2 vref 0 0 0 0 0 0 vin2 0 0 0 celer_rail
 il2 vout2 0 5m
 cl2 vout2 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 op

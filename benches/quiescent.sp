@@ -10,6 +10,8 @@ cref vref 0 2p
 x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

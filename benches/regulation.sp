@@ -16,6 +16,8 @@ vset iset 0 0
 bload vout 0 i = v(iset) * tanh(v(vout) / 0.1)
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 op

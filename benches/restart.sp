@@ -20,6 +20,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 rload vout 0 {1.4 / max(iload, 1n)}
 cload vout 0 {cload}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

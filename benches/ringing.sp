@@ -12,6 +12,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 iload vout 0 pwl(0 {iload} 1u {iload} 1.002u {iload + 20u})
 cload vout 0 {cload}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -16,11 +16,12 @@ cload vout 0 {cload}
 vinj gpass gcore dc 0 ac 0
 iinj 0 gpass dc 0 ac 0
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 10 2g

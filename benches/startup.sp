@@ -12,6 +12,8 @@ x1 vin vout vref 0 0 0 0 0 0 vin 0 0 0 celer_rail
 rload vout 0 {1.4 / max(iload, 1n)}
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,6 +24,8 @@ cload vout 0 100p
 
 .csparam vtop = {vdd}
 
+.options klu
+
 .control
 set num_threads=1
 let code_v = vector(8)

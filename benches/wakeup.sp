@@ -48,6 +48,8 @@ x1 vin vout vref 0 pd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 celer_rail
 rload vout 0 {1.4 / max(iload, 1n)}
 cload vout 0 100p
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
