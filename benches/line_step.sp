@@ -25,7 +25,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout pushg @m.xpush.msky130_fd_pr__pfet_01v8[id] @m.xpull.msky130_fd_pr__nfet_01v8[id]
-op
 tran 5n 70u 0 5n
 let push = @m.xpush.msky130_fd_pr__pfet_01v8[id]
 let pull = @m.xpull.msky130_fd_pr__nfet_01v8[id]

@@ -20,7 +20,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout
-op
 tran 5n 84u 0 5n
 wrdata tran.dat v(vout)
 .endc

@@ -32,7 +32,7 @@ op
 wrdata op.dat v(vout) v(x1.gate)
 
 * start from a dead supply
-tran 10n 80u 0 20n uic
+tran 10n 120u 0 100n uic
 wrdata tran.dat v(vout) v(x1.gate)
 .endc
 .end

@@ -22,7 +22,6 @@ cl2 vout2 0 100p
 
 .control
 set num_threads=1
-op
 ac dec 20 0.1 100meg
 
 * rejection, read at the vin pins

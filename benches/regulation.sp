@@ -20,7 +20,6 @@ cload vout 0 100p
 
 .control
 set num_threads=1
-op
 set worst = 0
 set worst_1m = 0
 

@@ -27,7 +27,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vout sup
-op
 * 0.5 us steps at most while the supply is off
 tran 20n $&tstop 0 0.5u
 wrdata tran.dat v(vout) v(sup)

@@ -18,7 +18,6 @@ cload vout 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 tran 0.5n 4u 0 0.5n
 wrdata tran.dat v(vout)
 .endc
