@@ -446,6 +446,13 @@ amendments above had been built.
      - Phase margin at 0 pF and light load, input 1.8 to 1.95 V, slow
        transistors: 41.5 deg.
      - serious
-     - Gate damping resistor 4.2 kohm, capacitor 5.2 pF, corner above the
+     - Gate damping resistor and capacitor with their corner above the
        light-load crossing.
      - ``phase_margin_input_range``, ``gain_margin_input_range``.
+   * - S-3
+     - Phase margin 49.7 deg at ff_hot, 150 uA, 100 pF; nb's wiring carries
+       the output into the bias.
+     - minor
+     - Cc 3.7 pF, damping resistor 4.7 kohm; holding nb still cost
+       rejection.
+     - ``phase_margin_between_loads``; input-range rows at 10, 30 uA.
