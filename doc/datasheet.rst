@@ -36,9 +36,13 @@ power-down vbx is held at vss so that the diode wakes closed.
 A slew assist, celer_boost, pushes the amplifier output up when the output
 falls fast and pulls it down when the output rises fast. Its detectors take
 the output through small MIM capacitors and are referred to vss, so a step of
-the input fires neither. At rest it draws 0.55 / 0.95 / 1.31 uA at ss_cold /
-tt / ff_hot (quiescent, schematic, with and without celer_boost in a scratch
-copy), over the plan's 1 uA at ff_hot.
+the input fires neither. On a rising supply, until the bias runs, a hold node
+in the same block keeps the amplifier output at vss and the push off, so the
+amplifier's start-up tail brings the output up from a defined state, also
+after a power-off that left charge on the core's nodes. At rest it draws 0.55
+/ 0.95 / 1.31 uA at ss_cold / tt / ff_hot (quiescent, schematic, with and
+without celer_boost in a scratch copy), over the plan's 1 uA at ff_hot.
+
 
 The amplifier's bias follows the load. MT, a 1/80 copy of MP on the same gate,
 feeds its current through a cascode into the amplifier. A dead zone keeps the
@@ -69,10 +73,10 @@ The regulator contains eight blocks, one SPICE file each.
    * - Slew assist
      - celer_boost
      - Rate and level push and rate pull on the amplifier output, detectors
-       referred to vss
+       referred to vss, hold of the amplifier output while the bias is down
    * - Core
      - celer_core
-     - celer_ea, celer_gain, celer_boost and Cc (3.5 pF MIM); drawn
+     - celer_ea, celer_gain, celer_boost and Cc (3.7 pF MIM); drawn
    * - Pass device
      - celer_pass
      - MP (W 1200 um, L 0.18 um) and its copy MT
@@ -200,9 +204,15 @@ three corners. The figures come from the whole sign-off run
 (``signoff run signoff/celer_rail.toml``) of ``.ci/run`` on a clean clone,
 with celer_core extracted from its layout and the other blocks as schematics.
 The phase margin is the smallest over every unity crossing at 0, 100 uA,
-1 mA and 5 mA with 0 and 100 pF. The same run holds 54.2 degrees at 3, 10 and
-30 pF (tt, 100 uA, 3 pF), 50.1 degrees at the tracking bias's knees (ff_hot,
-200 uA, 100 pF) and a gain margin of 7.49 dB at worst (ff_hot, 40 uA, 0 pF).
+1 mA and 5 mA with 0 and 100 pF. The same run holds 58.8 degrees at 3, 10 and
+30 pF (tt, 100 uA, 3 pF), 50.9 degrees at the tracking bias's knees (ff_hot,
+200 uA, 100 pF), 50.5 degrees between the sampled loads at 125, 150 and
+175 uA with 100 pF (ff_hot, 150 uA) and a gain margin of 8.17 dB at worst
+(ff_hot, 100 uA, 0 pF). With typical and slow transistors it also holds
+51.0 degrees and 6.65 dB at worst over every crossing of 1.8 and 1.95 V
+input with -40, 27 and 85 C, at 0, 10, 20, 30, 40, 100 and 200 uA, 1 and
+5 mA, with 0 and 100 pF (ss, 1.95 V, -40 C, 0 pF, at 30 and 100 uA). Fast
+transistors are taken at 1.95 V and 85 C only.
 
 .. list-table::
    :header-rows: 1
@@ -219,12 +229,12 @@ The phase margin is the smallest over every unity crossing at 0, 100 uA,
      - met
    * - Output error at 1 mA with mismatch, 30 samples
      - at most 3 %
-     - 4.09 %
+     - 1.91 %
      - ss_cold
-     - missed
+     - met
    * - Rejection at 100 kHz, 100 uA, 100 pF
      - at least 30 dB
-     - 35.2 dB
+     - 35.8 dB
      - ff_hot
      - met
    * - DC rejection at 100 uA
@@ -244,22 +254,22 @@ The phase margin is the smallest over every unity crossing at 0, 100 uA,
      - missed
    * - Rejection at 1 MHz, 100 uA (stretch)
      - at least 20 dB
-     - 14.7 dB
-     - tt
+     - 15.0 dB
+     - ss_cold
      - missed
    * - Phase margin, 0 to 5 mA, 0 and 100 pF
      - at least 50 deg
-     - 51.3 deg
+     - 51.7 deg
      - ff_hot
      - met
    * - Load-step undershoot, 100 uA to 5 mA, 100 pF
      - at most 300 mV
-     - 903 mV
+     - 881 mV
      - ff_hot
      - missed
    * - Load-step settling to 1 %
      - at most 5 us
-     - 10.4 us
+     - 9.05 us
      - ss_cold
      - missed
    * - Dropout at 5 mA, ss, -40 and 85 C
@@ -269,45 +279,49 @@ The phase margin is the smallest over every unity crossing at 0, 100 uA,
      - met
    * - Start-up to 90 %, 10 us ramp
      - at most 30 us
-     - 21.3 us
+     - 26.8 us
      - ss_cold
      - met
    * - Start-up overshoot, 10 us ramp
      - at most 5 %
-     - 4.4 %
+     - 2.8 %
      - ff_hot
      - met
    * - Quiescent current, no load
      - at most 40 uA
-     - 39.1 uA
+     - 39.0 uA
      - tt
      - met
    * - Quiescent current, no load (stretch)
      - at most 25 uA
-     - 39.1 uA
+     - 39.0 uA
      - tt
      - missed
    * - Model against transistors, rejection at 100 kHz
      - at most 3 dB
-     - 0.26 dB
+     - 0.51 dB
      - tt
      - met
 
-The rejection at 100 kHz is 36.5 dB at tt and 41.6 dB at ss_cold, and at
-5 mA it reads 26.4 / 22.0 / 26.1 dB (tt / ss_cold / ff_hot) in the same run,
-against 14.7 dB at ss_cold before the cascoded diode. Over 30 mismatch samples a corner it falls below 30 dB in 28 of 90
-samples, to 14.7 dB at ss_cold: the cancellation follows the shift current,
-which follows the bias reference. The missed rows stand in the project's
+The rejection at 100 kHz is 37.0 dB at tt and 41.8 dB at ss_cold, and at
+5 mA it reads 26.3 / 22.0 / 26.1 dB (tt / ss_cold / ff_hot) in the same run,
+against 14.7 dB at ss_cold before the cascoded diode. Over 30 mismatch
+samples a corner it falls below 30 dB in 24 of 90 samples, to 16.6 dB at
+ss_cold: the cancellation follows the shift current, which follows the bias
+reference. The missed rows stand in the project's
 pending list with their best figures and recorded attempts (design notes,
 Sections 2, 3 and 5). The load step is a slew of the amplifier output into
 M13's 31 pF gate while the cascode bias moves to its full-load level: the
-slew assist cuts the undershoot from 1.7 to 1.9 V to 0.83 to 0.90 V, and the
+slew assist cuts the undershoot from 1.7 to 1.9 V to 0.74 to 0.88 V, and the
 output rings near 5 MHz until the bias settles. A line step of 0.3 V in 1 us
-moves the output by at most 47 mV at 5 mA and 110 mV at 100 uA, and fires
+moves the output by at most 47 mV at 5 mA and 124 mV at 100 uA, and fires
 neither assist.
 
-The start-up rows are taken with a 10 us supply ramp. With a 1 us ramp at
-ff_hot or a 1 ms ramp at ss_cold (no load, 100 pF) the overshoot exceeds 5 %.
+The start-up rows are taken with a 10 us supply ramp. The same ramp after
+3 us or 1 ms of power-off of the settled regulator, with pd low, reaches
+90 % within 26.6 us and overshoots by at most 3.6 % at the three
+corners, 0 and 5 mA, 0 and 100 pF. With a 1 ms ramp at ss_cold (no load,
+100 pF) the overshoot exceeds 5 %.
 
 5. Power-down and wake-up
 =========================
@@ -341,59 +355,59 @@ from the same clean-clone sign-off run as Section 4, with the core extracted.
      - Supply current in power-down
    * - tt
      - 0
-     - 21.4 us
+     - 13.9 us
      - 63.5 us
-     - 42.1 us
-     - 0.97 %
+     - 49.6 us
+     - 1.00 %
      - 0.20 uA
    * - tt
      - 5 mA
-     - 22.1 us
+     - 15.8 us
      - 63.5 us
-     - 41.4 us
+     - 47.7 us
      - 0 %
      - 0.19 uA
    * - ss_cold
      - 0
-     - 40.7 us
-     - 63.5 us
      - 22.9 us
-     - 0.18 %
-     - 0.13 uA
+     - 63.5 us
+     - 40.6 us
+     - 0.16 %
+     - 0.14 uA
    * - ss_cold
      - 5 mA
-     - 35.0 us
+     - 21.6 us
      - 63.5 us
-     - 28.5 us
+     - 42.0 us
      - 0 %
      - 0.13 uA
    * - ff_hot
      - 0
-     - 18.3 us
+     - 14.4 us
      - 63.5 us
-     - 45.2 us
-     - 2.74 %
+     - 49.1 us
+     - 2.81 %
      - 0.66 uA
    * - ff_hot
      - 5 mA
-     - 14.7 us
+     - 10.7 us
      - 63.5 us
-     - 48.8 us
+     - 52.8 us
      - 0 %
      - 0.67 uA
 
-The count of 64 cycles is taken from the slowest wake-up, 40.7 us at ss_cold
-with no load, with 22.9 us of margin; the wake-up includes the cascode bias
+The count of 64 cycles covers the slowest wake-up, 22.9 us at ss_cold with
+no load, with 40.6 us of margin; the wake-up includes the cascode bias
 vbx, which is held at vss in power-down and settles within it. Note that the
 supply current in power-down is measured with the load resistor already at
 0 V, so it is the regulator's own leakage.
 
 A second wake-up bench powers the settled regulator down for 1 ms and wakes
-it again. In the same run the second wake-up overshoots by 2.82 % at most
-(ff_hot, no load), ready follows by 29.9 us at least (ss_cold, no load), and
+it again. In the same run the second wake-up overshoots by 2.85 % at most
+(ff_hot, no load), ready follows by 44.3 us at least (ss_cold, no load), and
 copies of the slew assist's output devices show at most 0.48 nA of push into
-the clamped amplifier output in power-down and 1.36 uA on the wake-up
-(ff_hot, no load), against the milliamps that it delivers on a load step.
+the clamped amplifier output in power-down and 4.6 nA on the wake-up
+(ff_hot, 5 mA), against the milliamps that it delivers on a load step.
 
 6. Output trim
 ==============
@@ -474,7 +488,7 @@ the amplifier output and the pass gate, with parameters taken from block
 simulations at the same corner and load, including the cascoded diode (Ma's
 gds at x, Mc, and vbx's filtered coupling). At tt, 100 uA and 100 pF its
 rejection at 100 kHz differs from the transistors' with the core extracted
-by 0.26 dB (``model_agreement`` in the clean-clone run of Section 4). The
+by 0.51 dB (``model_agreement`` in the clean-clone run of Section 4). The
 model's records (rejection against frequency and load, loop gain over load
 and capacitance, output noise) are in the Celer-Rail model document. At
 0 pF the model's loop was last compared before the cascoded diode (46
@@ -485,7 +499,9 @@ small load capacitors are taken from the transistors only.
 =========
 
 The curves below are drawn by ``make plots`` from single-bench runs at tt with
-the core extracted, and from the model's records.
+the core extracted, and from the model's records. They were last drawn on an
+earlier circuit, before the start-up hold node and Cc at 3.7 pF, and were not
+drawn again for the tables above.
 
 .. image:: images/psrr.png
 
@@ -507,8 +523,8 @@ the gain stage, and the slew assist with its coupling capacitors in a region of
 its own, are drawn in a column right of the stack. Every size is read from the
 netlists, so a change of size or device count in these blocks needs no edit of
 the script. The core is clean in Magic and KLayout DRC, matches its schematic
-in netgen and is extracted for capacitance only. It covers 69,618 um2
-(0.070 mm2, ``signoff run signoff/celer_core.toml`` in the clean-clone run),
+in netgen and is extracted for capacitance only. It covers 77,959 um2
+(0.078 mm2, ``signoff run signoff/celer_core.toml`` in the clean-clone run),
 against the plan's budget of 0.04 mm2, which no row of the specification
 holds; the filter, damping and Cc capacitors and the side column take most
 of it. The controller is placed and routed by the stock flow.
@@ -521,13 +537,12 @@ of it. The controller is placed and routed by the stock flow.
 =========
 
 The output moves with mismatch far more at no load than at 1 mA, because the
-no-load tail current of 0.24 uA makes a small gm1. In the clean-clone run 69
+no-load tail current of 0.24 uA makes a small gm1. In the clean-clone run 63
 of the 90 samples over the three corners exceeded 3 % at some load, with
-84.1 % at worst (ss_cold, no load, where one sample's output stays at
-0.22 V, also after a start-up transient), and one sample at each corner
-exceeds the 3 % of the accuracy row at 1 mA (4.09 % at worst). Both rows
-stand in the pending list. The trim cannot correct them, since the error
-changes with load.
+36.5 % at worst (tt, no load), while at 1 mA every sample holds the
+accuracy row's 3 % (1.91 % at worst, ss_cold). The no-load row stands in
+the pending list. The trim cannot correct it, since the error changes with
+load.
 
 A late reference was simulated once, outside the sign-off, in a scratch copy
 of the wake-up bench, on the circuit before the cascoded diode: the supply

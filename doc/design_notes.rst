@@ -533,11 +533,17 @@ excess node at 0.45 V) while ``ea`` stays at 0.16 V with fb 0.59 V below vref.
 
 *Attempt.* The tail base back at a whole nb unit (the circuit before the
 cascoded diode) was run for stability at ff_hot: 43.3 deg at no load with
-100 pF, so it was not kept. The cause is not traced, and the row stands in
-the pending list with these figures.
+100 pF, so it was not kept. The cause is not traced.
+
+*Status.* After the start-up changes of note 1.29 (hold node, side tail
+matched to its threshold, side pair eight to one) the clean-clone run reads
+2.30 % at 1 mA at worst (ss_cold, sample 23), and the accuracy row is met.
+The worst no-load error fell from 84.1 to 36.3 % (ff_hot, sample 16);
+``regulation_mismatch`` stays pending. Which of the changes moved these
+samples was not separated by runs.
 
 1.29 Overshoot on a restart after a power-off
---------------------------------------------
+---------------------------------------------
 
 With the supply dropped to 0 V in 1 us and brought back on a 10 us ramp,
 pd low, the settled regulator overshot by 23.5 % at tt after 3 us off
@@ -585,13 +591,20 @@ start-up at ss_cold, no load, 100 pF, extracted core, single runs):
 5. As 4 with seven copies: 4.23 % and 26.9 us (kept); eight copies gave
    5.15 % and 25.7 us.
 
-With the circuit as kept, the restart rows read at worst 4.23 % (ff_hot,
-3 us off, no load, 100 pF) and 26.5 us (ss_cold, 1 ms off, 0 pF) over the
-24 points; the start-up rows read 26.9 us (ss_cold) and 3.48 % (ff_hot), and
-at ss, 1.95 V, 85 C 21.2 us and 1.16 %. A 1 us ramp at ff_hot now overshoots by
-3.5 %, and a 1 ms ramp at ss_cold by 6.3 %, where the hold, lifted only by
-the ramp's slope, no longer rises (scratch copies of the startup deck, no
-load, 100 pF).
+In the clean-clone run with the circuit as kept (and the gate damping of
+note 1.30) the restart rows read at worst 4.15 % (ff_hot, 3 us off, no
+load, 100 pF) and 26.5 us (ss_cold, 1 ms off, no load, 0 pF) over the 24
+points, the start-up rows 26.8 us (ss_cold) and 3.36 % (ff_hot), and the
+start-up at ss, 1.95 V, 85 C 22.5 us and 1.16 %. The load-step and
+line-step rows, before and after (tt / ss_cold / ff_hot, clean-clone runs):
+undershoot 830 / 885 / 903 and 739 / 762 / 872 mV, release overshoot
+395 / 246 / 542 mV both times, settling 5.38 / 10.38 / 4.85 and 5.16 / 9.09
+/ 4.78 us, line step at 100 uA 99.2 / 110.4 / 97.2 and 116.7 / 124.1 /
+98.1 mV, at 5 mA 27.6 / 24.5 / 47.2 and 27.7 / 24.9 / 47.1 mV.
+With the circuit of note 1.31 a 1 us ramp at ff_hot overshoots by 2.83 %,
+and a 1 ms ramp at ss_cold by 6.11 %, where the hold, lifted only by the
+ramp's slope, no longer rises (scratch copies of the startup deck with the
+ramp changed, extracted core, no load, 100 pF, single runs).
 
 1.30 Phase margin at 0 pF with the input high
 ---------------------------------------------
@@ -627,15 +640,88 @@ from 0.25 to 0.55 V. An AC-only 100 kohm from the output to ground gave
 5. The resistor alone, extracted: L 13, 17 and 20 gave 50.9, 53.3 and
    54.7 deg with 7.17, 6.84 and 6.63 dB.
 
-*Fix.* XRZ is 4.2 kohm (L 17), which puts the RC corner just above the
-light-load crossing at 0 pF, where its lead makes up for the output node's
-damping. The start-up changes of note 1.29 took 0.2 deg from ff_hot,
+*Fix.* XRZ is 4.2 kohm (L 17; 4.7 kohm since note 1.31), which puts the RC
+corner just above the light-load crossing at 0 pF, where its lead makes up
+for the output node's damping. The start-up changes of note 1.29 took 0.2 deg from ff_hot,
 100 pF, 200 uA (49.9 deg), and XCZ went from 6 to 5.2 pF for it (50.14 deg;
 CZ at 4.6 pF gave the same there and 50.2 deg at the 0 pF point). In a
 stability run of every row's points at the three corners (extracted core)
 the input-range points read 51.5 deg and 6.96 dB at worst (ss, 1.95 V,
 -40 C, 40 uA, 0 pF; 6.84 dB at 100 uA), and every point at 100 pF holds,
 50.14 deg at worst (ff_hot, 200 uA).
+
+1.31 Phase margin between the sampled loads at ff_hot
+-----------------------------------------------------
+
+At ff_hot with 100 pF the loop held 49.91 / 49.70 / 49.82 deg at 125 / 150 /
+175 uA, between the sampled loads of 100 and 200 uA (50.68 and 50.14 deg),
+with the gain margin at 24.0 dB (stability bench, extracted core, single
+runs). The row ``phase_margin_between_loads`` now samples these loads at the
+three corners.
+
+*Cause.* The first suspect, the gate capacitance of the start-up side pair's
+eight fb fingers, is not it. Trials on the extracted netlist at ff_hot, 150
+uA, 100 pF: the side pair's fingers cut to a quarter of their width, 49.77
+deg; the side pair taken out, 50.13 deg; every wiring capacitance of fb
+moved to vss, 49.94 deg; seven of the eight fb fingers taken out, 50.56 deg,
+more than with no side pair, because that changes the pair's split. The bias
+line nb is: at the crossing it moved by 4.8 % of fb, and an ideal 2 pF from
+nb to vss gave 51.38 deg. Its wiring ran beside the output (20 fF), the gain
+stage's s node (27 fF), the tail (22 fF) and the side pair's sidea and
+excess nodes (25 fF, sidea swinging 1.2 times fb). Moving the coupling to
+the output alone to vss gave 51.24 deg, and the side pair's couplings alone
+50.10 deg. The same coupling to the output had given the 0 pF light-load
+points at ss, 1.95 V, -40 C a lead: with it moved to vss the margin at 30 uA
+fell from 51.34 to 50.24 deg.
+
+*Attempts* (extracted core, drawn by the layout script, single runs):
+
+1. The side pair at a quarter of its width (XMSA W 0.5, XMSB W 4 in eight
+   fingers): 48.76 deg at ff_hot, 150 uA. The redrawn wiring put 22 fF from
+   fb and 13 fF from the excess node onto nb. Not kept.
+2. A 1 pF MIM from nb to vss: 51.74 deg at ff_hot, 150 uA, and 49.96 deg at
+   ss, 1.95 V, -40 C, 30 uA, 0 pF, a load that no row sampled (51.34 deg
+   before). With 0.3 pF the two read 51.66 and 50.25 deg, and the 0.3 pF
+   taken out of that extraction left 51.71 deg: the MIM's top plate took nb
+   from the bus to a trunk of its own, clear of the output. Not kept.
+3. A 2 pF MIM on nb with the gate damping resistor XRZ at 4.7 kohm (L 19)
+   for the lead at 0 pF: every margin row held (51.92 deg at ff_hot, 125 uA;
+   50.67 deg at ss, 1.95 V, -40 C, 10 uA, 0 pF), but the rejection at
+   100 kHz fell to 34.8 / 38.4 / 33.6 dB (tt / ss_cold / ff_hot) from 37.2 /
+   42.5 / 35.9 dB, and to 12.0 dB at worst over the 90 mismatch samples
+   (psrr bench, 30 samples a corner) against 17.4 dB. With the MIM taken out
+   of that extraction tt read 34.7 dB: nb's move to its own trunk cost it.
+   On the earlier extraction, moving every coupling of nb except those to
+   vin and vss to vss gave 34.1 dB at tt, each of a dozen nets carrying 0.2
+   to 0.8 dB. The same MIM moved into celer_gain, so that nothing else in
+   the side column moved, gave 10.8 dB at worst. Not kept.
+4. The bypass as four lvt nfets, W 8, L 8 (1.7 to 1.8 pF of gate), drawn as
+   small devices so that nb keeps its bus line, with XRZ at L 19: 51.18 deg
+   at ff_hot, 150 uA, 51.33 deg at the ss point, rejection 36.8 / 41.2 /
+   35.5 dB and 19.1 dB at worst with mismatch, but the line step at
+   ss_cold, 100 uA rose from 124.1 to 185.3 mV. On the earlier extraction
+   an ideal 0.4, 0.9 or 1.8 pF on nb gave 178 to 201 mV: on the falling
+   input edge nb dips by 13 mV, and that dip holds the output down. Not
+   kept.
+5. Cc from 3.5 to 3.7 pF (W 43) with XRZ at L 19: kept. On the earlier
+   extraction Cc at W 44 gave 51.29 deg at ff_hot, 150 uA and 48.71 deg at
+   the ss point, W 40 gave 47.84 and 54.42 deg; XRZ at L 19 adds 1.0 deg at
+   the ss point and nothing at ff_hot. W 44 with L 21, drawn, read 51.29 and
+   50.62 deg but 14.8 dB at worst with mismatch and 6.48 dB of gain margin.
+
+*Fix.* Cc is 3.7 pF and XRZ 4.7 kohm; nb is left as drawn, because every way
+found to hold it still cost the rejection or the line step. The clean-clone
+run repeats these figures of the single runs before it (drawn): 50.54 deg at
+ff_hot, 150 uA (50.80 at 125 uA, 50.61 at 175 uA), 50.98 deg at ss, 1.95 V,
+-40 C, 30 uA, 0 pF (51.66 at 10 uA), 6.65 dB of gain margin at 100 uA there;
+rejection at 100 kHz 37.0 / 41.8 / 35.8 dB with 16.6 dB at worst over the 90
+mismatch samples (24 below 30 dB, against 28); load-step undershoot 881 mV
+at ff_hot against 872, settling 9.05 against 9.09 us, line step 123.7
+against 124.1 mV. There regulation_mismatch reads 36.5 % (tt, sample 29)
+against 36.3 %, and the accuracy row 1.91 % against 2.30 %. The rows of
+``phase_margin_input_range`` and ``gain_margin_input_range`` now also sample
+10 and 30 uA, where the 0 pF margin at ss, 1.95 V, -40 C came nearest 50 deg
+in these attempts.
 
 2. Supply rejection at 100 kHz against phase margin
 ===================================================
@@ -1090,12 +1176,11 @@ against the microamps that a firing assist delivers.
 ----------------------------------
 
 The whole sign-off of ``.ci/run`` on a clean clone, core extracted, gives the
-rows of this section as follows: psrr_100k_mismatch 14.7 dB at ss_cold
-(18.8 dB tt, 19.7 dB ff_hot; 28 of 90 samples below 30 dB), load_undershoot
-830 / 885 / 903 mV (tt / ss_cold / ff_hot), load_overshoot 395 / 246 /
-542 mV, load_settle 5.38 / 10.38 / 4.85 us, line_step 99.2 / 110.4 / 97.2 mV
-at 100 uA and 27.6 / 24.5 / 47.2 mV at 5 mA, ringing_0pf 0.044 at worst,
-phase margin 51.3 deg (50.1 deg at the knees), gain margin 7.49 dB, start-up
-21.3 us at worst with 4.39 % of overshoot (ff_hot). Each missed row stands
-in the pending list with these figures.
-
+rows of this section as follows: psrr_100k_mismatch 16.6 dB at ss_cold
+(24 of 90 samples below 30 dB), load_undershoot 739 / 762 / 881 mV (tt /
+ss_cold / ff_hot), load_overshoot 394 / 246 / 542 mV, load_settle 5.20 /
+9.05 / 4.81 us, line_step 115.9 / 123.7 / 97.3 mV at 100 uA and 27.8 /
+25.0 / 47.1 mV at 5 mA, ringing_0pf 0.041 at worst, phase margin 51.7 deg
+(50.9 deg at the knees, 50.5 deg between the sampled loads), gain margin
+8.17 dB, start-up 26.8 us at worst with 2.84 % of overshoot (ff_hot). Each
+missed row stands in the pending list with these figures.

@@ -183,9 +183,10 @@ from ``signoff sim signoff/celer_rail.toml model --corner tt,ss_cold,ff_hot
 vbx, before the shift was set on the extracted core and the fast paths and
 the slew assist were resized (Celer-Rail design notes, notes 1.23 to 1.26);
 they were not run again on the present circuit. On the present circuit, with
-the redrawn core extracted, ``model_agreement`` reads 0.26 dB at tt in the
-whole sign-off run of ``.ci/run`` on a clean clone, and the model's records
-(``make model-records``, tt, extracted core) drew the datasheet's curves.
+the core extracted, ``model_agreement`` reads 0.51 dB at tt in the whole
+sign-off run of ``.ci/run`` on a clean clone. The model's records that drew
+the datasheet's curves (``make model-records``, tt, extracted core) were
+made on an earlier circuit, before the hold node and Cc at 3.7 pF.
 
 .. list-table::
    :header-rows: 1
