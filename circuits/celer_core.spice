@@ -23,9 +23,9 @@ xboost vin vss vref fb vout ea nb pdb celer_boost
 * 0.5*gm1/Cc stays below the output-stage pole gm2*Cc/(C1*C_L) at 100 pF.
 * With 100 pF the least margin lies between 100 and 200 uA at ff_hot, where
 * 3.5 pF (W 42) held 49.7 deg; each 5 % of Cc gives about 0.8 deg there and
-* takes about as much from the 0 pF light-load points at ss and 1.95 V,
-* which the gate damping's lead covers, and 0.2 to 0.8 dB of rejection at
-* 100 kHz.
+* takes about 1.3 deg from the 0 pF light-load points at ss and 1.95 V,
+* which the gate damping's lead covers (extracted core). 3.7 pF cost 0.1 to
+* 0.8 dB of rejection at 100 kHz over the corners.
 * The top plate is on nodea, so the bottom-plate parasitic loads the
 * low-impedance output instead.
 xcc nodea vout sky130_fd_pr__cap_mim_m3_1 w=43 l=43  $ 3.7 pF

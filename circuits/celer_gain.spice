@@ -191,8 +191,9 @@ XMPD  vbx   pd    vss  vss  sky130_fd_pr__nfet_01v8  l=0.15  w=1  nf=1  ad=0.29 
 * falls with MP's output conductance as the input rises, worst with slow
 * transistors at 1.95 V. A larger capacitor lowers the gate pole and costs
 * margin at 100 pF and 200 uA (ff_hot), and a smaller one the lead at 0 pF.
-* L 19 in place of 17 gives back the 1 deg that Cc's 3.7 pF takes from the
-* 0 pF light-load points; a longer one costs gain margin (6.5 dB at L 21).
+* L 19 in place of 17 adds about 1 deg at the 0 pF light-load points, of the
+* 1.4 deg that Cc's 3.7 pF takes there; a longer one costs gain margin
+* (6.5 dB at L 21, extracted core).
 XRZ   gate  zz    vss  sky130_fd_pr__res_high_po w=1.41 l=19  $ 4.7 kohm at tt
 XCZ   zz    vin   sky130_fd_pr__cap_mim_m3_1  w=51  l=51  $ 5.2 pF, bottom plate on vin
 

@@ -43,7 +43,6 @@ after a power-off that left charge on the core's nodes. At rest it draws 0.55
 / 0.95 / 1.31 uA at ss_cold / tt / ff_hot (quiescent, schematic, with and
 without celer_boost in a scratch copy), over the plan's 1 uA at ff_hot.
 
-
 The amplifier's bias follows the load. MT, a 1/80 copy of MP on the same gate,
 feeds its current through a cascode into the amplifier. A dead zone keeps the
 no-load bias fixed and slow, a gain of three raises the tail and the top

@@ -642,13 +642,13 @@ from 0.25 to 0.55 V. An AC-only 100 kohm from the output to ground gave
 
 *Fix.* XRZ is 4.2 kohm (L 17; 4.7 kohm since note 1.31), which puts the RC
 corner just above the light-load crossing at 0 pF, where its lead makes up
-for the output node's damping. The start-up changes of note 1.29 took 0.2 deg from ff_hot,
-100 pF, 200 uA (49.9 deg), and XCZ went from 6 to 5.2 pF for it (50.14 deg;
-CZ at 4.6 pF gave the same there and 50.2 deg at the 0 pF point). In a
-stability run of every row's points at the three corners (extracted core)
-the input-range points read 51.5 deg and 6.96 dB at worst (ss, 1.95 V,
--40 C, 40 uA, 0 pF; 6.84 dB at 100 uA), and every point at 100 pF holds,
-50.14 deg at worst (ff_hot, 200 uA).
+for the output node's damping. The start-up changes of note 1.29 took 0.2
+deg from ff_hot, 100 pF, 200 uA (49.9 deg), and XCZ went from 6 to 5.2 pF
+for it (50.14 deg; CZ at 4.6 pF gave the same there and 50.2 deg at the 0 pF
+point). In a stability run of every row's points at the three corners
+(extracted core) the input-range points read 51.5 deg and 6.96 dB at worst
+(ss, 1.95 V, -40 C, 40 uA, 0 pF; 6.84 dB at 100 uA), and every point at 100
+pF holds, 50.14 deg at worst (ff_hot, 200 uA).
 
 1.31 Phase margin between the sampled loads at ff_hot
 -----------------------------------------------------
